@@ -1,0 +1,45 @@
+# POMIR
+
+CORNER ?= tt
+VDH ?= 5.0
+TEMP ?= 27
+VTG ?= 2.5
+RTD ?= 128
+VENV = build/venv
+PYTHON ?= $(VENV)/bin/python
+
+RTL = rtl/pomir_sequencer.sv rtl/pomir_sequencer_cosim.sv
+
+.PHONY: all setup rtl sim noise findings test signoff clean
+
+all: setup rtl
+
+setup: $(VENV)/bin/python
+
+$(VENV)/bin/python:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy matplotlib pytest
+
+rtl: build/rtl/pomir_sequencer.vvp
+
+build/rtl/pomir_sequencer.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(RTL)
+
+sim: setup rtl
+	$(PYTHON) -m pomir.sim --corner $(CORNER) --vdh $(VDH) --temp $(TEMP) --vtg $(VTG) --rtd $(RTD)
+
+noise: setup
+	$(PYTHON) -m pomir.noise --corner $(CORNER) --vdh $(VDH) --temp $(TEMP)
+
+findings: setup rtl
+	$(PYTHON) -m pomir.findings --corner $(CORNER) --vdh $(VDH) --temp $(TEMP)
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run signoff/pomir.toml
+
+clean:
+	rm -rf build

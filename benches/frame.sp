@@ -1,0 +1,27 @@
+POMIR frame: the start frame, the first regular frame and its drive
+
+.include ../cells/pomir.spice
+.include board.sp
+.include power_up.sp
+
+.param vtg=2.5 rtd=128 vdd=5.0 vddl=1.8
+
+.include dut.sp
+
+* Free-running 1 MHz clock
+vclk clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
+
+* Drive error in mV
+bdrive_error drive_error 0 v='abs(v(rtd_hi) - v(rtd_lo) - vtg) * 1000'
+
+.save v(drive_error) v(valid)
+.tran 0.1u 1560u
+
+* C3 alone holds the drive from the end of the first M3 to the start of the second
+.meas tran frame_hold_mv max v(drive_error) from=1240u to=1445u
+
+* Second M3, from valid rising to the end of the run
+.meas tran frame_valid_mv find v(drive_error) when v(valid)='vddl / 2' rise=2
+.meas tran frame_drive_mv max v(drive_error) from=1466u to=1560u
+
+.end

@@ -1,0 +1,32 @@
+POMIR power: supply power averaged over 100 us of M3 after the start frame
+
+.include ../cells/pomir.spice
+.include board.sp
+.include power_up.sp
+
+.param vtg=2.5 rtd=128 vdd=5.0 vddl=1.8
+
+.include dut.sp
+
+* Free-running 1 MHz clock
+vclk clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
+
+.save v(power_vdh) v(power_vddl) v(power_rtd) v(power_paths) v(valid)
+.tran 0.1u 646u
+
+* Power into each supply, the RTD and the two measured paths
+bpower_vdh power_vdh 0 v='-v(vdh) * i(vvdh)'
+bpower_vddl power_vddl 0 v='-v(vddl) * i(vvddl)'
+bpower_rtd power_rtd 0 v='(v(rtd_hi) - v(rtd_lo)) * (v(force_hi) - v(rtd_hi))'
+bpower_paths power_paths 0 v='v(vdh) * ((v(force_hi) - v(rtd_hi)) + (v(vdh) - v(imeas)) / 1000)'
+
+* Averages in M3 with valid high
+.meas tran valid_level find v(valid) at=546u
+.meas tran p_vdh avg v(power_vdh) from=546u to=646u
+.meas tran p_vddl avg v(power_vddl) from=546u to=646u
+.meas tran p_rtd avg v(power_rtd) from=546u to=646u
+.meas tran p_paths avg v(power_paths) from=546u to=646u
+.meas tran efficiency_pct param='p_rtd / p_vdh * 100'
+.meas tran quiescent_mw param='(p_vdh - p_paths + p_vddl) * 1000'
+
+.end

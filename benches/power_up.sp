@@ -1,0 +1,46 @@
+* POMIR power-up and sequencer
+
+* Supplies, VDH before VDDL
+vvdh vdh 0 pwl(0 0 10u {vdd})
+vvddl vddl 0 pwl(0 0 20u 0 30u {vddl})
+
+* References and bias, ramped with VDH
+vvref1 vref1_src 0 pwl(0 0 10u {0.9 + vtg})
+vvref2 vref2_src 0 pwl(0 0 10u 0.9)
+vvref3 vref3_src 0 pwl(0 0 10u 0.7)
+iibias ibias 0 pwl(0 0 10u 10u)
+
+* Clock and reset through 50 Ohm into kit buffers
+rclk clk_src clk 50
+xclk clk vss_l vss_l vddl vddl clk_buf sky130_fd_sc_hd__clkbuf_2
+vrst rst_src 0 pwl(0 0 40u 0 40.002u {vddl})
+rrst rst_src rst_n 50
+xrst rst_n vss_l vss_l vddl vddl rst_buf sky130_fd_sc_hd__clkbuf_2
+
+* Sequencer RTL
+abridge_in [clk_buf rst_buf] [clk_d rst_d] logic_in
+* One threshold, so an edge never passes through an unknown state that Verilog would count as a second edge
+.model logic_in adc_bridge in_low={0.5 * vddl} in_high={0.5 * vddl}
+asequencer [clk_d rst_d] [phi1_d phi1_n_d phi2_d phi2_n_d phi3_d phi3_n_d phi12_d phi12_n_d phi23_d phi23_n_d s3_d s3_n_d drive_en_d drive_en_n_d valid_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pomir_sequencer.vvp"]
+abridge_out [phi1_d phi1_n_d phi2_d phi2_n_d phi3_d phi3_n_d phi12_d phi12_n_d phi23_d phi23_n_d s3_d s3_n_d drive_en_d drive_en_n_d valid_d]
++ [phi1_a phi1_n_a phi2_a phi2_n_a phi3_a phi3_n_a phi12_a phi12_n_a phi23_a phi23_n_a s3_a s3_n_a drive_en_a drive_en_n_a valid_a] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vddl} t_rise=1n t_fall=1n
+
+* Drive each control from the complement of its opposite output through a kit inverter at VDDL
+xinv1 phi1_a vss_l vss_l vddl vddl phi1_n sky130_fd_sc_hd__inv_2
+xinv2 phi1_n_a vss_l vss_l vddl vddl phi1 sky130_fd_sc_hd__inv_2
+xinv3 phi2_a vss_l vss_l vddl vddl phi2_n sky130_fd_sc_hd__inv_2
+xinv4 phi2_n_a vss_l vss_l vddl vddl phi2 sky130_fd_sc_hd__inv_2
+xinv5 phi3_a vss_l vss_l vddl vddl phi3_n sky130_fd_sc_hd__inv_2
+xinv6 phi3_n_a vss_l vss_l vddl vddl phi3 sky130_fd_sc_hd__inv_2
+xinv7 phi12_a vss_l vss_l vddl vddl phi12_n sky130_fd_sc_hd__inv_2
+xinv8 phi12_n_a vss_l vss_l vddl vddl phi12 sky130_fd_sc_hd__inv_2
+xinv9 phi23_a vss_l vss_l vddl vddl phi23_n sky130_fd_sc_hd__inv_2
+xinv10 phi23_n_a vss_l vss_l vddl vddl phi23 sky130_fd_sc_hd__inv_2
+xinv11 s3_a vss_l vss_l vddl vddl s3_n sky130_fd_sc_hd__inv_2
+xinv12 s3_n_a vss_l vss_l vddl vddl s3 sky130_fd_sc_hd__inv_2
+xinv13 drive_en_a vss_l vss_l vddl vddl drive_en_n sky130_fd_sc_hd__inv_2
+xinv14 drive_en_n_a vss_l vss_l vddl vddl drive_en sky130_fd_sc_hd__inv_2
+xvalid valid_a vss_l vss_l vddl vddl valid sky130_fd_sc_hd__buf_2
+cvalid valid 0 50f

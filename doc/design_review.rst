@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reviewers who had only the
+specification and the plan. Each finding below was worked through a concrete case.
+The table keeps the failing case, its severity, the fix and the test or run that
+covers it. A run marked pending is not built yet and stands in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At VTG 3.5 V, ss, -40 C, VDH 4.75 V the mirror's VB of 1.15 V and a 5 Ohm
+       pass device leave VDUT 87 mV low.
+     - Misses accuracy_range
+     - Wider mirror for VB of at most 1.0 V at 27.3 mA, pass device of at most
+       2 Ohm. The block benches give 0.983 V and 1.68 Ohm at ss, -40 C.
+     - Row accuracy_range at ss_cold. The compliance sweep of VTG against R is
+       pending.
+   * - 2
+     - The first calibration after reset can't settle: CB starts at VDH and MP1
+       needs 54 us to turn on within a 40 us M2.
+     - Misses the function rows
+     - Start frame with M1 and M2 of 200 cycles, regular phases of 100 cycles,
+       OTA output current of 7.7 uA or more, MP1 at gm/Id near 10.
+     - Rows function_typical, function and accuracy_mismatch from power-up. The
+       cycle bench prints each phase's input and its residue.
+   * - 3
+     - In the first M3 both inputs sit near 0 V, so a positive random offset
+       would keep the pass device off.
+     - Blocks the function
+     - Built-in OTA offset of about -17 mV toward pass-on, removed by
+       calibration.
+     - Row accuracy_mismatch (16 samples), and ``make findings`` with the net
+       offset of each sign.
+   * - 4
+     - With VDDL absent every cross-coupled shifter half-closes its switch, and
+       in a held reset C3 alone holds the pass gate.
+     - Damages or blocks the function
+     - pomir_supply_ok forces every shifter open below about 1.1 V of VDDL, and
+       drive_en, low in reset, pulls the pass gate to VDH.
+     - The cycle bench (VDH before VDDL), and ``make findings`` with VDDL before
+       VDH and with a held reset.
+   * - 5
+     - With the whole of IA held on CA (gm times RA near 30) each calibration
+       freezes about 200 uV rms at INP.
+     - Misses the noise goal in use
+     - IA split into a coarse share from VREF1 through RA' and a held trim share
+       with gm times RA near 1.2. Calibration loops at 17 and 24 kHz (loop_cal
+       at tt).
+     - Row noise. The model's sampled-noise term is pending.
+   * - 6
+     - Three minimum diffusions leak 2.7 pA from CA at 105 C, which gm times RA
+       of 30 turns into 1.35 mV of droop in 1 ms.
+     - Misses droop
+     - Trim share near 1.2, CA of 100 pF, no test-mux switch on a hold node.
+     - Row droop at 105 C with junction areas on every device and atest at 0 V.
+   * - 7
+     - atest at 0 V charge-shares CA down by 0.25 V, and a driven node loads the
+       OTA.
+     - Blocks the production procedure
+     - Source followers on the observed nodes, enabled by tmux_en, ahead of the
+       gates.
+     - ``make tester`` is pending.
+   * - 8
+     - No current limit: a shorted force_hi draws 0.32 to 0.58 A.
+     - Damages the part
+     - A replica current limit of 60 to 90 mA in pomir_pass.
+     - Pending: the limit and the runs with force_hi shorted, the RTD shorted and
+       sense_hi open.
+   * - 9
+     - The noise and loop_drive operating points leave CA and CB to leakage, so
+       the loop saturates and the figures mean nothing.
+     - The noise and pm rows measure nothing
+     - CA from M1, CB from M2, both pinned through 1 TOhm for M3, and the bench
+       fails unless that point regulates within 10 mV.
+     - Rows noise, pm_drive, pm_drive_full_scale.
+   * - 10
+     - CI time was under-counted.
+     - Degrades margin
+     - Runs recounted, and the time of every whole CI run kept.
+     - The CI log's time, recorded in the README.
+   * - 11
+     - IMEAS is not VTG/(32 R) during M1, M2 and the gaps.
+     - Misleads the user's measurement
+     - The sequencer raises valid in M3 only.
+     - The cycle bench measures 100 us into M3 with valid high. The logic bench
+       is pending.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The frame had no gap from M3 to M1, so S3 and SA could overlap for an
+       edge and pull the held pass gate toward CA.
+     - Heats the RTD during calibration
+     - A 2-cycle gap after M3 (M3 of 794 cycles). Every control comes from one
+       registered mode, so no two phases overlap.
+     - Project rows frame_hold, frame_valid and frame_drive (frame bench, through
+       the first regular frame at each corner).
+   * - R2
+     - valid rose with M3 while the drive loop was still slewing.
+     - Misleads the user's measurement
+     - valid rises 20 cycles into M3, and 80 cycles into the first M3. C3 leaves
+       the start frame at the M2 output level.
+     - Project row valid_settled (cycle bench, VDUT as valid rises).

@@ -1,0 +1,1 @@
+"""POMIR simulation scripts."""

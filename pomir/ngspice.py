@@ -1,0 +1,111 @@
+"""Runs of the project's decks in ngspice."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .kit import SetupError, cells_library, model_lines
+
+ROOT = Path(__file__).resolve().parents[1]
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|Unable to open|"
+                   r"^Undefined parameter|is not a valid .* line", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+).*failed!", re.M | re.I)
+
+
+class RunError(Exception):
+    """ngspice failed, or its log can't be read as figures."""
+
+
+def values(log):
+    """{name: value} of the 'name = number' lines of a log. A failed measure or an unread value is an error."""
+    failed = FAILED.findall(log)
+    if failed:
+        raise RunError(f"measure {failed[0]} found nothing")
+    found = {}
+    for name, text in VALUE.findall(log):
+        try:
+            number = float(text.rstrip(","))
+        except ValueError:
+            continue
+        if not math.isfinite(number):
+            raise RunError(f"{name} is {text}, not a finite number")
+        found[name.lower()] = number
+    if not found:
+        raise RunError("the log holds no 'name = number' line")
+    return found
+
+
+def header(process, temp, parameters, seed=None):
+    """Model cards and conditions that stand ahead of a deck's body."""
+    lines = model_lines(process, mismatch=seed is not None)
+    lines += [f".include {cells_library()}", f".temp {temp:g}", f".option seed={seed or 1}"]
+    return "\n".join(lines) + "\n"
+
+
+def _inline(path, seen=()):
+    """The lines of a project file with the project's own includes written out in place."""
+    lines = []
+    for line in path.read_text().split("\n"):
+        match = re.match(r"\.include\s+(\S+)", line, re.I)
+        if match and not Path(match[1]).is_absolute():
+            inner = (path.parent / match[1]).resolve()
+            if inner in seen:
+                raise SetupError(f"{path} includes {inner} again")
+            lines += _inline(inner, (*seen, path))
+        elif line.strip().lower() != ".end":
+            lines.append(line)
+    return lines
+
+
+def compose(bench, process, temp, parameters, seed=None, folder=None):
+    """A runnable deck: the bench with its includes written out, after the models, and its parameters set last.
+
+    ngspice lowers the case of a d_cosim path, so the compiled RTL is linked into folder and named there.
+    """
+    path = ROOT / "benches" / f"{bench}.sp"
+    if not path.is_file():
+        raise SetupError(f"no bench {path}")
+    title, *body = _inline(path)
+    text = "\n".join(body)
+    if "$ROOT/" in text:
+        if folder is None:
+            raise SetupError(f"bench {bench} runs RTL in d_cosim and needs a run folder")
+        for target in sorted(set(re.findall(r"\$ROOT/(\S+?)\"", text))):
+            source = ROOT / target
+            if not source.is_file():
+                raise SetupError(f"{source} is missing; run make rtl")
+            link = Path(folder) / source.name
+            link.parent.mkdir(parents=True, exist_ok=True)
+            link.unlink(missing_ok=True)
+            link.symlink_to(source)
+            text = text.replace(f"$ROOT/{target}", source.name)
+    settings = " ".join(f"{name}={value:g}" for name, value in parameters.items())
+    return f"{title}\n{header(process, temp, parameters, seed)}{text}\n.param {settings}\n.end\n"
+
+
+def run(deck, folder, name, raw=False):
+    """Run a deck in its own folder with one thread and return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    if raw:
+        # With -r ngspice skips .meas in batch mode, so the deck writes its own raw file after the run.
+        if re.search(r"(?im)^\.control", deck):
+            raise SetupError("a deck with its own .control section can't also write a raw file here")
+        deck = deck.replace("\n.end\n", f"\n.control\nrun\nwrite {name}.raw\nquit\n.endc\n.end\n")
+    (folder / f"{name}.sp").write_text(deck)
+    command = ["ngspice", "-b", f"{name}.sp"]
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    except FileNotFoundError:
+        raise SetupError("ngspice is not on the PATH") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line.strip() for line in log.split("\n") if ERROR.search(line) and "measure" not in line.lower()]
+    if done.returncode or errors:
+        raise RunError(f"ngspice failed on {folder / name}.sp: {errors[0] if errors else f'exit code {done.returncode}'}")
+    return log
