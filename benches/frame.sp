@@ -19,6 +19,7 @@ bdrive_error drive_error 0 v='abs(v(rtd_hi) - v(rtd_lo) - vtg) * 1000'
 
 * C3 alone holds the drive from the end of the first M3 to the start of the second
 .meas tran frame_hold_mv max v(drive_error) from=1240u to=1445u
+.meas tran frame_hold_average_mv avg v(drive_error) from=1242u to=1443u
 
 * Second M3, from valid rising to the end of the run
 .meas tran frame_valid_mv find v(drive_error) when v(valid)='vddl / 2' rise=2

@@ -8,18 +8,18 @@ xrap vref1 coarse vss sky130_fd_pr__res_high_po w=1 l=306.8 $ replica of RA
 
 * Cascode bias for the three sinks
 xmbp vcn ibias vdh vdh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA copy of ibias
-xmbn1 vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vgs plus about 0.25 V for the cascodes
+xmbn1 vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Vgs plus about 0.25 V for the cascodes, large for 1/f
 
 * Coarse share of IA, 4:5 from the replica so that the trim share stays positive
-xmcd1 coarse coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit, moderate inversion at 7 uA, large for 1/f
-xmcd2 coarse coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmcd3 coarse coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmcd4 coarse coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmcd5 coarse coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmco1 coarse_c coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four output units
-xmco2 coarse_c coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmco3 coarse_c coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmco4 coarse_c coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmcd1 coarse coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ unit, moderate inversion at 7 uA, large for 1/f
+xmcd2 coarse coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmcd3 coarse coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmcd4 coarse coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmcd5 coarse coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmco1 coarse_c coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ four output units
+xmco2 coarse_c coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmco3 coarse_c coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmco4 coarse_c coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xmcc inp vcn coarse_c vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode, same density as the units
 
 * Held trim share of IA
@@ -28,8 +28,8 @@ xmt trim_p ca trim_s vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 p
 xrt trim_s vss vss sky130_fd_pr__res_high_po w=1 l=152.8 $ 50 kOhm degeneration caps gm at 20 uS
 xmtp1 trim_p trim_p vdh vdh sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1:1 PMOS fold
 xmtp2 trim_n trim_p vdh vdh sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmtd trim_n trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same unit as the coarse mirror
-xmto trim_c trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmtd trim_n trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ same unit as the coarse mirror
+xmto trim_c trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xmtc inp vcn trim_c vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 
 * IB sink through MP1 and MN5

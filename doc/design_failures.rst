@@ -54,9 +54,11 @@ flicker noise of the level-shift sink mirrors, 20 um2 units, appears at INP and 
 multiplied by the 100 kOhm resistors and made up most of the total.
 
 Fix: the sink, trim and IB mirror devices got 16 times the gate area at the same
-W/L (w=40 l=8 units), which keeps their compliance and the trim's gm times RA. The
-noise bench now gives 3.64 mOhm at tt, 3.23 mOhm at ff_hot and 4.10 mOhm at
-ss_cold. The ss_cold figure is still over the limit and stays open.
+W/L (w=40 l=8 units), which keeps their compliance and the trim's gm times RA. That
+gave 3.64 mOhm at tt but 4.10 mOhm at ss_cold, where the coarse and trim mirrors and
+the cascode bias diode still made up most of the total. The coarse and trim mirror
+units then went to w=80 l=16 and the bias diode to w=8 l=12. The noise bench now
+gives 2.60 mOhm at tt, 2.91 mOhm at ss_cold and 2.33 mOhm at ff_hot.
 
 Held nodes lost their pins in the operating points
 --------------------------------------------------
@@ -74,16 +76,24 @@ point. Four faults met there:
   operating point, which stops before CA and CB settle (CA read 0.59 V instead of
   1.67 V). The benches run that fallback for 500 us, and hold CA hard in M2.
 
-Held drive kicked at the start of each calibration phase
---------------------------------------------------------
+Glitch on the held drive as M2 starts
+-------------------------------------
 
 The frame bench watches VDUT while C3 alone holds the drive through the first
-regular frame's M1 and M2. The held level stays within 0.72 mV of VTG at tt, but
-when the OTA output steps by about 3.3 V at the start of M2, the step couples through
-S3's off capacitance and moves VDUT for less than a microsecond, by up to 3.85 mV at
-tt and 3.97 mV at ss_cold. That misses the project's own 3 mV limit on the hold and
-stays open. Keeping the OTA output near the pass gate level in the gaps, or a
-second switch to ground between the two halves of S3, would remove it.
+regular frame's M1 and M2. The held level stays within 0.72 mV of VTG at tt, but as
+the M2 switches close VDUT jumps for about 1 ns, by 3.85 mV at tt and 3.97 mV at
+ss_cold, against the project's own 3 mV limit on the hold. Three attempts were run
+at tt, with the frame bench cut to the second M2:
+
+- S3 as two gates in series with the middle node held at VDH while open: worse,
+  24.8 mV, because the middle node's clamp turned on while the second gate was still
+  closing and moved the held gate.
+- S3 at a quarter of its width: worse, 4.68 mV, so S3's off capacitance is not the
+  path.
+- The test mux taken out: 3.82 mV, so the followers are not the path either.
+
+The glitch stays open. The hold row is kept as it is, and a second project row
+holds the level averaged over M1 and M2.
 
 Impact ionisation in the mirror and the OTA
 -------------------------------------------

@@ -41,7 +41,8 @@ Findings on the plan
      - Built-in OTA offset of about -17 mV toward pass-on, removed by
        calibration.
      - Row accuracy_mismatch (16 samples), and ``make findings`` with the net
-       offset of each sign.
+       offset of each sign. At tt both first drives reach 19.56 mA and VDUT of
+       2.5 V by 546 us, since C3 now leaves the start frame precharged.
    * - 4
      - With VDDL absent every cross-coupled shifter half-closes its switch, and
        in a held reset C3 alone holds the pass gate.
@@ -49,14 +50,16 @@ Findings on the plan
      - pomir_supply_ok forces every shifter open below about 1.1 V of VDDL, and
        drive_en, low in reset, pulls the pass gate to VDH.
      - The cycle bench (VDH before VDDL), and ``make findings`` with VDDL before
-       VDH and with a held reset.
+       VDH and with a held reset. At tt IRTD stays below 0.73 uA until reset is
+       released in every order, and stays at 1 nA with the pass gate at 5 V
+       through a 300 us held reset.
    * - 5
      - With the whole of IA held on CA (gm times RA near 30) each calibration
        freezes about 200 uV rms at INP.
      - Misses the noise goal in use
      - IA split into a coarse share from VREF1 through RA' and a held trim share
-       with gm times RA near 1.2. Calibration loops at 17 and 24 kHz (loop_cal
-       at tt).
+       with gm times RA near 1.2. Calibration loops cross over at 17 and 24 kHz
+       (loop_cal at tt).
      - Row noise. The model's sampled-noise term is pending.
    * - 6
      - Three minimum diffusions leak 2.7 pA from CA at 105 C, which gm times RA
@@ -114,7 +117,7 @@ Cases from the second review
      - Heats the RTD during calibration
      - A 2-cycle gap after M3 (M3 of 794 cycles). Every control comes from one
        registered mode, so no two phases overlap.
-     - Project rows frame_hold, frame_valid and frame_drive (frame bench, through
+     - Project rows frame_hold, frame_hold_average, frame_valid and frame_drive (frame bench, through
        the first regular frame at each corner).
    * - R2
      - valid rose with M3 while the drive loop was still slewing.

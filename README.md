@@ -34,7 +34,7 @@ Corners are those of `signoff/pomir.limits.toml`: tt (5.0 V, 27 C), ss_cold
 | \|VDUT - VTG\| at VTG 3.5 V (accuracy_range) | 3 mV | 0.28 | 0.056 | 1.59 | cycle |
 | \|VDUT - VTG\| as valid rises (project row valid_settled) | 3 mV | 0.34 | 0.16 | 1.59 | cycle |
 | VDUT droop over a 1 ms hold at 105 C | 1 mV | 0.019 | 0.015 | 0.024 | droop |
-| Measured-resistance noise, 1 Hz to 1 kHz, estimate from .noise | 4 mOhm | 3.64 | 4.10 | 3.23 | noise |
+| Measured-resistance noise, 1 Hz to 1 kHz, estimate from .noise | 4 mOhm | 2.60 | 2.91 | 2.33 | noise |
 | Mirror linearity after a one-point trim at 19.5 mA | 0.2 % | 0.0019 | 0.0009 | 0.0044 | mirror |
 | Drive-loop phase margin, worst of 80 and 160 Ohm, VTG 1.0 and 2.5 V | 55 deg | 72.8 | 76.5 | 68.3 | loop_drive |
 | Drive-loop phase margin at VTG 3.5 V, 160 Ohm | 55 deg | 79.9 | 88.4 | 73.6 | loop_drive |
