@@ -81,7 +81,7 @@ Glitch on the held drive as M2 starts
 
 The frame bench watches VDUT while C3 alone holds the drive through the first
 regular frame's M1 and M2. The held level stays within 0.72 mV of VTG at tt, but as
-the M2 switches close VDUT jumps for about 1 ns, by 3.85 mV at tt and 3.97 mV at
+the M2 switches close VDUT jumps for about 1 ns, by 3.85 mV at tt and 4.01 mV at
 ss_cold, against the project's own 3 mV limit on the hold. Three attempts were run
 at tt, with the frame bench cut to the second M2:
 

@@ -22,38 +22,46 @@ SystemVerilog sequencer repeats M1 and M2 every millisecond.
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet), from the project's
-benches in `benches/`, simulated by `signoff sim signoff/pomir.toml BENCH --corner C`.
-Corners are those of `signoff/pomir.limits.toml`: tt (5.0 V, 27 C), ss_cold
-(4.75 V, -40 C) and ff_hot (5.25 V, 105 C).
+Every figure below comes from the schematic (no block is drawn yet), from one whole
+run of `signoff run signoff/pomir.toml` on a clean clone, as CI runs it. The corners
+are those of `signoff/pomir.limits.toml`: tt (5.0 V, 27 C), ss_cold (4.75 V, -40 C)
+and ff_hot (5.25 V, 105 C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| \|VDUT - VTG\| 100 us into M3, VTG 2.5 V, 128 Ohm (function) | 3 mV | 0.34 | 0.009 | 1.06 | cycle |
-| \|VDUT - VTG\| at VTG 1.0 V (accuracy_range) | 3 mV | 0.088 | 0.075 | 0.23 | cycle |
-| \|VDUT - VTG\| at VTG 3.5 V (accuracy_range) | 3 mV | 0.28 | 0.056 | 1.59 | cycle |
-| \|VDUT - VTG\| as valid rises (project row valid_settled) | 3 mV | 0.34 | 0.16 | 1.59 | cycle |
+| \|VDUT - VTG\| 100 us into M3, VTG 2.5 V, 128 Ohm (function) | 3 mV | 0.34 | 0.035 | 1.03 | cycle |
+| \|VDUT - VTG\| at VTG 1.0 V (accuracy_range) | 3 mV | 0.085 | 0.078 | 0.20 | cycle |
+| \|VDUT - VTG\| at VTG 3.5 V (accuracy_range) | 3 mV | 0.27 | 0.089 | 1.57 | cycle |
+| \|VDUT - VTG\| over 16 mismatch samples (accuracy_mismatch) | 3 mV | 0.33 to 0.35 | | | cycle |
+| \|VDUT - VTG\| as valid rises (project row valid_settled) | 3 mV | 0.34 | 0.035 | 1.03 | cycle |
 | VDUT droop over a 1 ms hold at 105 C | 1 mV | 0.019 | 0.015 | 0.024 | droop |
 | Measured-resistance noise, 1 Hz to 1 kHz, estimate from .noise | 4 mOhm | 2.60 | 2.91 | 2.33 | noise |
 | Mirror linearity after a one-point trim at 19.5 mA | 0.2 % | 0.0019 | 0.0009 | 0.0044 | mirror |
-| Drive-loop phase margin, worst of 80 and 160 Ohm, VTG 1.0 and 2.5 V | 55 deg | 72.8 | 76.5 | 68.3 | loop_drive |
-| Drive-loop phase margin at VTG 3.5 V, 160 Ohm | 55 deg | 79.9 | 88.4 | 73.6 | loop_drive |
-| M1 and M2 calibration loop phase margins | 45 deg | 88.4, 87.6 | 88.7, 87.9 | 88.0, 87.3 | loop_cal |
+| Mirror linearity over 32 mismatch samples | 0.2 % | 0.079 | | | mirror |
+| Drive-loop phase margin, worst of 80 and 160 Ohm, VTG 1.0 and 2.5 V | 55 deg | 72.6 | 76.4 | 67.6 | loop_drive |
+| Drive-loop phase margin at VTG 3.5 V, 160 Ohm | 55 deg | 79.7 | 88.4 | 73.1 | loop_drive |
+| M1 and M2 calibration loop phase margins | 45 deg | 87.9, 87.6 | 88.3, 87.9 | 87.4, 87.3 | loop_cal |
 | Share of VDH power in the RTD, VTG 3.5 V, 128 Ohm, VDH 5.25 V | 62 % | 64.4 | 64.4 | 64.4 | power |
 | Quiescent power, RTD and IMEAS excluded | 4 mW | 0.45 | | | power |
-| Held \|VDUT - VTG\| through the first regular frame's M1 and M2 (project row frame_hold) | 3 mV | 3.85 | 3.97 | 2.96 | frame |
-| \|VDUT - VTG\| while valid is high in the first regular frame (project row frame_drive) | 3 mV | 0.34 | 0.15 | 1.05 | frame |
+| Largest \|VDUT - VTG\| while C3 holds the drive through the first regular frame's M1 and M2 (project row frame_hold) | 3 mV | 3.85 | 4.01 | 2.98 | frame |
+| The same, averaged over M1 and M2 (project row frame_hold_average) | 3 mV | 0.70 | 1.33 | 0.37 | frame |
+| Largest \|VDUT - VTG\| while valid is high in the first regular frame (project row frame_drive) | 3 mV | 0.34 | 0.11 | 1.02 | frame |
 
-Over mismatch at tt, the drive offset before calibration (offset bench, 16 samples)
-spans 16.1 to 26.2 mV, three samples of the cycle bench give 0.33 to 0.35 mV after
-calibration, and the mirror's linearity over 32 samples is at most 0.104 %. These
-figures come from single-bench runs at one corner each during design, with the
-mirror at VDH 5.0 V and 80 Ohm as in its bench.
+Before calibration the drive offset over 16 mismatch samples at tt (offset bench)
+spans 11.0 to 22.3 mV. The 2 mOhm stretch row for noise is missed. frame_hold is
+missed by a glitch of about 1 ns as the M2 switches close, which is described in
+`doc/design_failures.rst`.
 
 The rows not met yet, and every part of the specification not built yet, are listed
 with their reasons in `signoff/pending`.
 
 ## Operation
+
+![VDUT, IMEAS and the modes from power-up into the first M3](doc/cycle_tt.png)
+
+The plot was written by `make sim CORNER=tt VDH=5.0 TEMP=27` from the schematic. In
+the start frame's M2 the OTA already drives the pass gate, so VDUT is near VTG when
+the first M3 begins.
 
 VTG is set by the references, VTG = VREF1 - VREF2, with VREF2 = 0.9 V and
 VREF3 = 0.7 V. After reset the sequencer runs a start frame with M1 and M2 of
@@ -110,6 +118,11 @@ builds everything from source, runs `make test`, then `signoff run
 signoff/pomir.toml` whole, and prints `signoff/pending`. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 `signoff/pending`.
+
+A whole CI run on a clean clone took 18.5 minutes on this machine's 8 cores, of
+which the spec check took 1098 s for 107 simulations. It ended with SIGNOFF OPEN,
+because the rows listed in `signoff/pending` are still open. The check spreads its
+simulations over the cores, so a machine with fewer cores takes longer.
 
 ## Layout of the project
 
