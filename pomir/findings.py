@@ -2,7 +2,6 @@
 
 import re
 import sys
-import time
 
 from . import kit, ngspice
 from .sim import BUILD, conditions, parser
@@ -69,9 +68,8 @@ def main(argv=None):
             deck = variant(deck, case).replace(".tran 0.1u 546u", f".tran 0.1u {stop}")
             deck = deck.replace("\n.end\n", "\n" + CHECKS.replace("{stop}", stop) + "\n.end\n")
             deck = re.sub(r"(?m)^\.save .*$", ".save v(irtd_ma) v(iref1_ua) v(rtd_hi) v(rtd_lo) v(xdut.pgate)", deck)
-            start = time.monotonic()
-            figures = ngspice.values(ngspice.run(deck, folder, case))
-            print(f"findings: {case}: {time.monotonic() - start:.0f} s; before the sequencer leaves reset IRTD peaks at "
+            figures, seconds = ngspice.figures(deck, folder, case)
+            print(f"findings: {case}: {seconds:.0f} s; before the sequencer leaves reset IRTD peaks at "
                   f"{figures['irtd_reset_peak_ma']:.3g} mA and the VREF1 current at {figures['iref1_reset_peak_ua']:.3g} uA; "
                   f"at {stop} IRTD is {figures['irtd_end_ma']:.4g} mA, VDUT {figures['vdut_end']:.4g} V and the pass gate "
                   f"{figures['pgate_end']:.4g} V", flush=True)

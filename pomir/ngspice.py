@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 from .kit import SetupError, cells_library, model_lines
@@ -109,3 +110,10 @@ def run(deck, folder, name, raw=False):
     if done.returncode or errors:
         raise RunError(f"ngspice failed on {folder / name}.sp: {errors[0] if errors else f'exit code {done.returncode}'}")
     return log
+
+
+def figures(deck, folder, name, raw=False):
+    """Run a deck and return its figures and the seconds that ngspice took."""
+    start = time.monotonic()
+    log = run(deck, folder, name, raw)
+    return values(log), time.monotonic() - start

@@ -1,7 +1,6 @@
 """Measured-resistance noise in M3 from .noise, integrated from 1 Hz to 1 kHz."""
 
 import sys
-import time
 
 from . import kit, ngspice
 from .sim import BUILD, conditions, parser
@@ -14,10 +13,9 @@ def main(argv=None):
         folder = BUILD / "noise" / f"{arguments.corner}_{parameters['vdd']:g}V_{temp:g}C"
         print(f"noise: M1 and M2 operating points, then .noise in M3 at {arguments.corner}, VDH {parameters['vdd']:g} V, "
               f"{temp:g} C, VTG {parameters['vtg']:g} V, {parameters['rtd']:g} Ohm, in {folder}", flush=True)
-        start = time.monotonic()
-        log = ngspice.run(ngspice.compose("noise", arguments.corner, temp, parameters, folder=folder), folder, "noise")
-        figures = ngspice.values(log)
-        print(f"noise: ngspice took {time.monotonic() - start:.0f} s", flush=True)
+        deck = ngspice.compose("noise", arguments.corner, temp, parameters, folder=folder)
+        figures, seconds = ngspice.figures(deck, folder, "noise")
+        print(f"noise: ngspice took {seconds:.0f} s", flush=True)
         for name in ("op_error_mv", "imeas_noise_na"):
             print(f"{name} = {figures[name]:.4g}")
         print(f"r_noise_mohm = {figures['r_noise_mohm']:.4g} (estimate from .noise, schematic, 1 Hz to 1 kHz)")

@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-import time
 from pathlib import Path
 
 from . import kit, measure, ngspice, rawfile
@@ -75,10 +74,8 @@ def main(argv=None):
             raise kit.SetupError("build/rtl/pomir_sequencer.vvp is missing; run make rtl")
         deck = ngspice.compose("cycle", arguments.corner, temp, parameters, folder=folder)
         print("sim: running ngspice through power-up, the start frame and 100 us of M3 (a few minutes)", flush=True)
-        start = time.monotonic()
-        log = ngspice.run(deck, folder, "cycle", raw=True)
-        print(f"sim: ngspice took {time.monotonic() - start:.0f} s", flush=True)
-        figures = ngspice.values(log)
+        figures, seconds = ngspice.figures(deck, folder, "cycle", raw=True)
+        print(f"sim: ngspice took {seconds:.0f} s", flush=True)
         for name in ("cal_a_input_mv", "cal_a_residue_mv", "cal_b_input_mv", "cal_b_residue_mv", "vdut_error_mv", "vdut_valid_error_mv", "imeas_ua", "r_read_ohm"):
             print(f"{name} = {figures[name]:.6g}")
         picture = BUILD / f"sim_{tag}.png"
