@@ -24,16 +24,19 @@ Drive stuck off at the start of M3
 ----------------------------------
 
 One variant of the cycle deck (the same circuit with other saved vectors and
-measures) left the pass device off after the first M3 started. In the gap before M3
-every switch was open, INN floated to -0.22 V and INP was pulled to 0 V by its sink,
-so the OTA output sat at its upper rail. When S3 closed, the result depended on the
-order in which the inputs recovered, and one order drove the gate up until both
-inputs sat near 0 V again, where only the built-in offset and the sinks' leftover
-currents decide the sign.
+measures, from ``make findings`` at tt) left the pass device off after the first M3
+started, with the pass gate back at VDH by 546 us. The runs that could be probed
+showed that, in the gap before M3, every switch was open, INN floated to -0.22 V,
+INP was pulled to 0 V by its sink and the OTA output sat at its upper rail. The
+suspected cause is that S3 then closes on an OTA whose inputs have not recovered,
+but this was not shown.
 
-Fix: INN stays on RB through the gap between M2 and M3, where it has no reason to
-be open, so both inputs move together and the OTA output no longer starts M3 from
-its upper rail.
+Change: INN stays on RB through the gap between M2 and M3, where it has no reason to
+be open, so it no longer floats there. The same variant of the deck still fails
+after this change, and the cause is not found, because any added probe or measure
+changes its time steps and the run then comes up. Every run of the sign-off benches
+came up, including the 16 mismatch samples and the three frame runs. This failure
+stays open.
 
 Clock edges counted twice at ss_cold
 ------------------------------------
