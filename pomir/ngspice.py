@@ -39,7 +39,7 @@ def values(log):
     return found
 
 
-def header(process, temp, parameters, seed=None):
+def header(process, temp, seed=None):
     """Model cards and conditions that stand ahead of a deck's body."""
     lines = model_lines(process, mismatch=seed is not None)
     lines += [f".include {cells_library()}", f".temp {temp:g}", f".option seed={seed or 1}"]
@@ -84,7 +84,7 @@ def compose(bench, process, temp, parameters, seed=None, folder=None):
             link.symlink_to(source)
             text = text.replace(f"$ROOT/{target}", source.name)
     settings = " ".join(f"{name}={value:g}" for name, value in parameters.items())
-    return f"{title}\n{header(process, temp, parameters, seed)}{text}\n.param {settings}\n.end\n"
+    return f"{title}\n{header(process, temp, seed)}{text}\n.param {settings}\n.end\n"
 
 
 def run(deck, folder, name, raw=False):
