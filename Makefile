@@ -8,6 +8,9 @@ RTD ?= 128
 VENV = build/venv
 PYTHON ?= $(VENV)/bin/python
 
+# Keep the operating point away from the tools, since iverilog reads TEMP as its temporary folder.
+unexport CORNER VDH TEMP VTG RTD
+
 RTL = rtl/pomir_sequencer.sv rtl/pomir_sequencer_cosim.sv
 
 .PHONY: all setup rtl sim noise findings test signoff clean
