@@ -13,15 +13,19 @@ iibias ibias 0 pwl(0 0 10u 10u)
 * Clock and reset through 50 Ohm into kit buffers
 rclk clk_src clk 50
 xclk clk vss_l vss_l vddl vddl clk_buf sky130_fd_sc_hd__clkbuf_2
-vrst rst_src 0 pwl(0 0 40u 0 40.002u {vddl})
+* Reset released at 38 us; the synchroniser holds it two more clocks, so the frame starts on the clock at 40.5 us.
+vrst rst_src 0 pwl(0 0 38u 0 38.002u {vddl})
 rrst rst_src rst_n 50
 xrst rst_n vss_l vss_l vddl vddl rst_buf sky130_fd_sc_hd__clkbuf_2
 
+* VDH detector output into the sequencer's reset
+xvdh_ok vdh_ok vss_l vss_l vddl vddl vdh_ok_buf sky130_fd_sc_hd__clkbuf_2
+
 * Sequencer RTL
-abridge_in [clk_buf rst_buf] [clk_d rst_d] logic_in
+abridge_in [clk_buf rst_buf vdh_ok_buf] [clk_d rst_d vdh_ok_d] logic_in
 * One threshold, so an edge never passes through an unknown state that Verilog would count as a second edge
 .model logic_in adc_bridge in_low={0.5 * vddl} in_high={0.5 * vddl}
-asequencer [clk_d rst_d] [phi1_d phi1_n_d phi2_d phi2_n_d phi3_d phi3_n_d phi12_d phi12_n_d phi23_d phi23_n_d s3_d s3_n_d drive_en_d drive_en_n_d valid_d] sequencer
+asequencer [clk_d rst_d vdh_ok_d] [phi1_d phi1_n_d phi2_d phi2_n_d phi3_d phi3_n_d phi12_d phi12_n_d phi23_d phi23_n_d s3_d s3_n_d drive_en_d drive_en_n_d valid_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pomir_sequencer.vvp"]
 abridge_out [phi1_d phi1_n_d phi2_d phi2_n_d phi3_d phi3_n_d phi12_d phi12_n_d phi23_d phi23_n_d s3_d s3_n_d drive_en_d drive_en_n_d valid_d]
 + [phi1_a phi1_n_a phi2_a phi2_n_a phi3_a phi3_n_a phi12_a phi12_n_a phi23_a phi23_n_a s3_a s3_n_a drive_en_a drive_en_n_a valid_a] logic_out

@@ -1,7 +1,8 @@
 // POMIR sequencer
 
 module pomir_sequencer #(
-    parameter int CAL_START    = 200,
+    parameter int CAL_START_A  = 150,
+    parameter int CAL_START_B  = 250,
     parameter int CAL          = 100,
     parameter int GAP          = 2,
     parameter int DRIVE        = 794,
@@ -10,6 +11,7 @@ module pomir_sequencer #(
 ) (
     input  logic clk,
     input  logic rst_n,
+    input  logic vdh_ok,
     output logic phi1,
     output logic phi1_n,
     output logic phi2,
@@ -41,13 +43,33 @@ module pomir_sequencer #(
     logic [9:0] remaining;
     logic [9:0] elapsed;
     logic first_frame;
+    logic supply_rst_n;
+    logic [1:0] run_sync;
+    logic run_n;
+
+    // Reset synchroniser
+    // A low rst_n or vdh_ok resets at once; the release waits two clocks, so
+    // every arrival of VDH starts a new start frame on a clean edge.
+    assign supply_rst_n = rst_n & vdh_ok;
+
+    always_ff @(posedge clk or negedge supply_rst_n) begin
+        if (!supply_rst_n)
+            run_sync <= '0;
+        else
+            run_sync <= {run_sync[0], 1'b1};
+    end
+
+    assign run_n = run_sync[1];
 
     // Length of each mode in clock cycles
+    // The start frame gives M2 the larger share of its 400 calibration cycles,
+    // since the OTA must first slew CB and C3 down from VDH there.
     function automatic logic [9:0] length(mode_t m, logic first);
         case (m)
-            CAL_A, CAL_B: length = first ? 10'(CAL_START) : 10'(CAL);
-            DRIVE_ON:     length = 10'(DRIVE);
-            default:      length = 10'(GAP);
+            CAL_A:    length = first ? 10'(CAL_START_A) : 10'(CAL);
+            CAL_B:    length = first ? 10'(CAL_START_B) : 10'(CAL);
+            DRIVE_ON: length = 10'(DRIVE);
+            default:  length = 10'(GAP);
         endcase
     endfunction
 
@@ -63,8 +85,8 @@ module pomir_sequencer #(
     endfunction
 
     // Frame counter
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
             mode        <= IDLE;
             remaining   <= '0;
             elapsed     <= '0;
@@ -85,8 +107,8 @@ module pomir_sequencer #(
     // S3 also closes in the first M2, so that C3 leaves the start frame at the
     // M2 output level, which MP1 holds near the pass gate's working voltage.
     // INN stays on RB through the gap from M2 to M3, where it would otherwise float.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
             {phi1, phi2, phi3, phi12, phi23, s3, drive_en, valid} <= '0;
             {phi1_n, phi2_n, phi3_n, phi12_n, phi23_n, s3_n, drive_en_n} <= '1;
         end else begin
