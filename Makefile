@@ -38,11 +38,35 @@ noise: setup
 findings: setup rtl
 	$(PYTHON) -m pomir.findings --corner $(CORNER) --vdh $(VDH) --temp $(TEMP)
 
+.PHONY: startup compliance crossings
+startup: setup rtl
+	$(PYTHON) -m pomir.findings --kept --corner $(CORNER) --vdh $(VDH) --temp $(TEMP)
+
+compliance: setup
+	$(PYTHON) -m pomir.compliance
+
+crossings: setup rtl
+	$(PYTHON) -m pomir.crossings
+
+.PHONY: wire-faults
+wire-faults: setup rtl
+	$(PYTHON) -m pomir.wire_faults --corners tt ss_cold ff_hot --vtg $(VTG) --rtd $(RTD)
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
 	signoff run signoff/pomir.toml
+
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pomir_mirror.tcl < /dev/null
+	$(PYTHON_EXE) -m pomir.layout png --gds build/layout/pomir_mirror.gds --out doc/pomir_mirror_layout.png
+
+.PHONY: pex
+pex: setup layout
+	signoff extract signoff/pomir_mirror.toml pomir_mirror
+	$(PYTHON) -m pomir.layout pex --paths build/layout/pomir_mirror_paths.tsv --netlist build/extracted/pomir_mirror.spice
 
 clean:
 	rm -rf build

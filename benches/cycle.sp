@@ -11,14 +11,14 @@ POMIR cycle: power-up, start frame and first drive
 * Free-running 1 MHz clock
 vclk clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
 
-.save v(rtd_hi) v(rtd_lo) v(imeas) v(vdh) v(valid) v(xdut.inp) v(xdut.inn) v(xdut.out) v(xdut.pgate) v(xdut.ca) v(xdut.cb) v(phi1) v(phi2) v(phi3)
+.save v(rtd_hi) v(rtd_lo) v(imeas) v(vdh) v(valid) v(xdut.inp) v(xdut.inn) v(xdut.out) v(xdut.pgate) v(xdut.ca) v(xdut.cb) v(phi1) v(phi2) v(phi3) @m.xdut.xpass.xlimit.xclamp.msky130_fd_pr__pfet_g5v0d10v5[id]
 .tran 0.1u 546u
 
 * Calibration input and residue, the change of INP - INN over the last 10 us of M1 and M2
-.meas tran inp_a0 find v(xdut.inp) at=231u
-.meas tran inn_a0 find v(xdut.inn) at=231u
-.meas tran inp_a find v(xdut.inp) at=241u
-.meas tran inn_a find v(xdut.inn) at=241u
+.meas tran inp_a0 find v(xdut.inp) at=181u
+.meas tran inn_a0 find v(xdut.inn) at=181u
+.meas tran inp_a find v(xdut.inp) at=191u
+.meas tran inn_a find v(xdut.inn) at=191u
 .meas tran inp_b0 find v(xdut.inp) at=433u
 .meas tran inn_b0 find v(xdut.inn) at=433u
 .meas tran inp_b find v(xdut.inp) at=443u
@@ -37,6 +37,10 @@ vclk clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
 .meas tran imeas_v find v(imeas) at=545u
 .meas tran imeas_ua param='(vdh_v - imeas_v) * 1000'
 .meas tran r_read_ohm param='vtg * 1000 / (32 * (vdh_v - imeas_v))'
+
+* Limit clamp's channel current into the pass gate, which must stay cut off
+.meas tran clamp_id find @m.xdut.xpass.xlimit.xclamp.msky130_fd_pr__pfet_g5v0d10v5[id] at=545u
+.meas tran clamp_na param='clamp_id * 1e9'
 
 * Drive error as valid rises
 .meas tran rtd_hi_valid find v(rtd_hi) when v(valid)='vddl / 2' rise=1

@@ -27,8 +27,8 @@ vvref3 vref3 0 0.7
 cota ota_out 0 1p
 
 * Pass device, mirror and VDDL detector with the gate swept in the OTA's place
-xok vddl ok ok_n vdh 0 pomir_supply_ok
-xpass gate pgate force_hi s3 s3_n drive_en drive_en_n ok ok_n vdh 0 pomir_pass
+xok vddl ok ok_n vdh_ok vdh 0 pomir_supply_ok
+xpass gate pgate force_hi s3 s3_n drive_en drive_en_n ok ok_n limit ibias vddl vdh 0 pomir_pass
 xmirror force_lo imeas ibias vdh 0 pomir_mirror
 vsg vdh gate 1.5
 

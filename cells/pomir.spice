@@ -1,10 +1,10 @@
 * POMIR top level
-.subckt pomir vdh vss vddl force_hi sense_hi force_lo sense_lo imeas vref1 vref2 vref3 ibias atest
+.subckt pomir vdh vss vddl force_hi sense_hi force_lo sense_lo imeas vref1 vref2 vref3 ibias atest vdh_ok limit
 + phi1 phi1_n phi2 phi2_n phi3 phi3_n phi12 phi12_n phi23 phi23_n s3 s3_n drive_en drive_en_n
 + tmux_en tmux_en_n t0 t0_n t1 t1_n t2 t2_n t3 t3_n
 
 * VDDL detector
-xok vddl ok ok_n vdh vss pomir_supply_ok
+xok vddl ok ok_n vdh_ok vdh vss pomir_supply_ok
 
 * Error amplifier and level shift
 xota inp inn out ibias vdh vss pomir_ota
@@ -12,8 +12,12 @@ xshift vref1 ra_top inp rb_top rb_bot out ca cb phi1 phi1_n phi2 phi2_n ibias ok
 xmux vref1 vref2 vref3 sense_hi sense_lo ra_top rb_top rb_bot inn phi12 phi12_n phi3 phi3_n phi1 phi1_n phi23 phi23_n ok ok_n vdh vss pomir_mode_mux
 
 * Drive and sense
-xpass out pgate force_hi s3 s3_n drive_en drive_en_n ok ok_n vdh vss pomir_pass
+xpass out pgate force_hi s3 s3_n drive_en drive_en_n ok ok_n limit ibias vddl vdh vss pomir_pass
 xmirror force_lo imeas ibias vdh vss pomir_mirror
+
+* Two-wire fall-back for an open sense wire
+xsense_hi force_hi sense_hi vss sky130_fd_pr__res_high_po w=1 l=3 $ 1 kOhm, 27 uV of error at the normal IA
+xsense_lo force_lo sense_lo vss sky130_fd_pr__res_high_po w=1 l=3 $ 1 kOhm, same as the high side
 
 * Test access
 xtest out ca cb pgate atest tmux_en tmux_en_n t0 t0_n t1 t1_n t2 t2_n t3 t3_n ibias ok ok_n vdh vss pomir_test_mux

@@ -25,18 +25,19 @@ Drive stuck off at the start of M3
 
 One variant of the cycle deck (the same circuit with other saved vectors and
 measures, from ``make findings`` at tt) left the pass device off after the first M3
-started, with the pass gate back at VDH by 546 us. The runs that could be probed
-showed that, in the gap before M3, every switch was open, INN floated to -0.22 V,
-INP was pulled to 0 V by its sink and the OTA output sat at its upper rail. The
-suspected cause is that S3 then closes on an OTA whose inputs have not recovered,
-but this was not shown.
+started, with the pass gate back at VDH by 546 us. In the runs that could be probed,
+every switch was open in the gap before M3, INN floated to -0.22 V, INP was pulled
+to 0 V by its sink and the OTA output sat at its upper rail.
 
-Change: INN stays on RB through the gap between M2 and M3, where it has no reason to
-be open, so it no longer floats there. The same variant of the deck still fails
-after this change, and the cause is not found, because any added probe or measure
-changes its time steps and the run then comes up. Every run of the sign-off benches
-came up, including the 16 mismatch samples and the three frame runs. This failure
-stays open.
+INN now stays on RB through the gap between M2 and M3. The variant was later rebuilt
+and run at tt from three committed trees, with the old sequencer that leaves INN
+floating, with make's variables in the environment and with the present circuit,
+and every run came up with VDUT at VTG by 546 us. Its cause was not found. The deck
+is kept as ``tests/cases/stuck_drive.sp``, which ``make startup`` runs and fails
+unless the drive comes up. An M3 operating point and a transient started from the
+gate at VDH regulate at every corner and at the mismatch samples of largest
+offset (``doc/startup.rst``), so the drive has no stable state with the pass
+device off.
 
 Clock edges counted twice at ss_cold
 ------------------------------------
@@ -109,3 +110,69 @@ In the OTA the same effect held the output resistance to about 17 MOhm at 3.8 V.
 The NMOS output cascode gate now follows the larger of the output and its bias
 through two source followers, which gives about 500 MOhm. A0 is still 72 to 75 dB
 over the drive range at tt (block bench), short of the 80 dB first-cut target.
+
+Start frame's M2 too short at ss, -40 C
+---------------------------------------
+
+At ss, 4.75 V, -40 C the start frame's M2 came within 0.1 mV of its final value only
+6 us before it ended, because the OTA must first slew CB and C3 down from VDH (hand
+runs of the cycle bench). The start frame now gives M1 150 cycles and M2 250, the
+same 400 in all, so M1 settles 40 us and M2 46 us before their ends, and M3 starts
+at the same time as before.
+
+Gate release from VDH skipped silently
+--------------------------------------
+
+In the deck that starts M3 from the gate at VDH, the ``.ic`` operating point did not
+converge at ss, -40 C for one mismatch sample. ngspice fell back to its transient
+operating point and the run started from the regulating point without a message.
+The deck now also holds the gate at VDH with 10 uA for 200 us, and fails unless the
+gate sat at VDH when it was released. Holding CA and CB through 1 TOhm was not
+enough there either, because the gate's new level changed their leakage and moved
+them by 3.4 mV of error, so the release run holds them hard.
+
+Replica too narrow for its models
+---------------------------------
+
+The first replica of the current limit, 2.8 um wide at l=0.5, read 1.17 times (tt),
+1.80 times (ss_cold) and 0.86 times (ff_hot) the pass device's current density,
+because the kit's bins fit such narrow devices badly. The limit would have moved
+far outside 60 to 90 mA. The replica is now 5 um wide (1/560, within 1 % of the pass
+device's density), and a 3:5 NMOS mirror scales its current down before the
+comparison.
+
+Limit flag taken from the clamp
+-------------------------------
+
+A flag taken from the clamp's current stayed low with force_hi shorted, because the
+sense wires then sit at ground, the OTA sees only its built-in offset and the clamp
+carries almost nothing. The flag now compares its own copy of the replica current.
+With its threshold only 7 % below the limit's, its node then settled mid-rail and the
+VDDL inverter set the trip (73.7 mA at ss_cold), because the IBIAS copies gain about
+5 %/V of VSD. The flag now uses 11 bias units against the limit's 15 and is squared
+up by two inverters at VDH.
+
+Mirror extraction took hours
+----------------------------
+
+With the generator's full-length contacts on 600 um fingers the mirror held about
+1.6 million contact cuts. signoff flattens the layout, and Magic's read of the flat
+GDS grew roughly with the square of the shape count, so the extraction had not
+finished after 15 minutes. The units are now drawn without the generator's
+contacts, and the layout contacts each strip every 3 um. Extraction takes 65 to
+85 s, at a cost of about 0.3 Ohm a unit, equal in every unit.
+
+Latch-up spacing in the mirror
+------------------------------
+
+With 600 um fingers and a guard ring only around the array, diffusion lay more than
+15 um from a substrate tap (rule LU.2, 824 places). A contacted tap strip now sits
+beside every unit, and the unit pitch grew from 14.4 to 15 um.
+
+Output strap shorted to its own landing
+---------------------------------------
+
+When the pitch grew, the output unit's strap reached the track band and touched its
+own landing. The strap was then shorter than drawn, and the first version of the
+layout fault still passed LVS. The track band is now placed below the deepest strap,
+and ``make pex`` refuses straps that touch.

@@ -24,8 +24,9 @@ Findings on the plan
      - Misses accuracy_range
      - Wider mirror for VB of at most 1.0 V at 27.3 mA, pass device of at most
        2 Ohm. The block benches give 0.983 V and 1.68 Ohm at ss, -40 C.
-     - Row accuracy_range at ss_cold. The compliance sweep of VTG against R is
-       pending.
+     - Row accuracy_range at ss_cold. ``make compliance`` sweeps the largest VTG
+       against R at VDH 4.75 V, ss, -40 C and at typical, which holds 3.56 V or
+       more at every R from 80 to 160 Ohm (schematic, ``doc/compliance.png``).
    * - 2
      - The first calibration after reset can't settle: CB starts at VDH and MP1
        needs 54 us to turn on within a 40 us M2.
@@ -77,9 +78,11 @@ Findings on the plan
    * - 8
      - No current limit: a shorted force_hi draws 0.32 to 0.58 A.
      - Damages the part
-     - A replica current limit of 60 to 90 mA in pomir_pass.
-     - Pending: the limit and the runs with force_hi shorted, the RTD shorted and
-       sense_hi open.
+     - A replica current limit of 60 to 90 mA in pomir_pass, which holds 74.7 to
+       80.0 mA (limit bench).
+     - Project rows limit_low, limit_high and pm_limit, and ``make wire-faults``
+       with force_hi shorted, the RTD shorted and each sense wire open at the
+       three corners (``doc/wire_faults.rst``).
    * - 9
      - The noise and loop_drive operating points leave CA and CB to leakage, so
        the loop saturates and the figures mean nothing.
@@ -125,3 +128,90 @@ Cases from the second review
      - valid rises 20 cycles into M3, and 80 cycles into the first M3. C3 leaves
        the start frame at the M2 output level.
      - Project row valid_settled (cycle bench, VDUT as valid rises).
+
+Findings on the built circuit
+-----------------------------
+
+These findings came from a review of the circuit as built at three corners on the
+schematic, and of the plan's additions for protection, start-up and the drawn
+mirror. Their runs are recorded in ``doc/wire_faults.rst``, ``doc/startup.rst`` and
+``doc/crossings.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - At ss, -40 C, VDH 4.75 V, VTG 3.5 V on 128 Ohm the pass device runs in
+       triode, while a replica with its drain at the comparator stays saturated
+       and reads 53 to 70 uA against the threshold, so the limit would act at
+       full scale.
+     - Misses accuracy_range
+     - A replica of 1/560 of the pass device with the same gate and source, its
+       drain held at the pass drain's voltage by a PMOS follower, so its share
+       holds in triode. Three fifths of its current are compared with 75 uA.
+     - Row accuracy_range at ss_cold with the limit built (cycle bench, the clamp
+       current printed beside it as clamp_na). Project rows limit_low and
+       limit_high (limit bench, force_hi at 0 V) and pm_limit (limit_loop bench,
+       the loop broken at the clamp output) at every corner.
+   * - 13
+     - With VDDL first and rst_n released before VDH, the sequencer is already in
+       regular frames when VDH rises, so no start frame runs and valid rises on an
+       uncalibrated drive.
+     - Blocks the function with valid high
+     - pomir_supply_ok gives vdh_ok at the VDDL level, which resets the sequencer
+       through a two-flop synchroniser, so every arrival of VDH runs the start
+       frame.
+     - ``make findings`` cases vddl_first, reset_before_vdh and vdh_dip (a dip to
+       3.5 V in the first M3), and the detector deck ``tests/cases/vdh_detector.sp``
+       run by ``make startup``.
+   * - 14
+     - A short lasts as long as the fault, with 0.3 to 0.4 W in the pass device and
+       the limit current in metal sized for 27 mA.
+     - Damages the part
+     - The limit raises the flag limit at the VDDL level, project row limit_flag.
+       Force and mirror metal are sized for 90 mA. The sequencer's hiccup is not
+       built yet and stands in ``signoff/pending``.
+     - ``make wire-faults`` records peak and average dissipation. The logic bench's
+       hiccup sequence is pending.
+   * - 15
+     - A source-path difference of 0.5 Ohm between mirror units breaks the 0.2 %
+       row, and a capacitance-only extraction can't show it.
+     - Misses a named row on silicon while CI passes
+     - Every unit returns its source through a strap of the same length, width and
+       via count to one star plate. ``make pex`` computes each unit's path from the
+       drawn geometry and the kit's sheet and via resistances.
+     - ``make pex`` prints the largest path difference (0.071 Ohm) and its ratio
+       error (0.05 to 0.064 %). The layout fault mirror_strap_via, caught by LVS.
+   * - 16
+     - An open sense_hi lets the IA sink pull INP to ground, so the pass device
+       turns fully on with valid high.
+     - Degrades the function silently
+     - 1 kOhm of high-resistance poly from force_hi to sense_hi and from force_lo
+       to sense_lo in the top level, so an open sense wire falls back to two-wire
+       sensing.
+     - ``make wire-faults`` with each sense wire open: IRTD stays at 19.3 to
+       19.7 mA and VDUT within 23 mV of VTG (the force wire's drop).
+   * - 17
+     - One variant of the cycle deck left the pass device off after the first M3.
+     - Blocks the function
+     - The variant could not be reproduced from any committed tree. An M3
+       operating point and transient from the gate at VDH regulate at every
+       corner and mismatch sample, so the drive has no stable off state. The start
+       frame now gives M1 150 and M2 250 cycles, so M2 at ss, 4.75 V, -40 C
+       settles 45.8 us before its end.
+     - ``tests/cases/m3_gate_high.sp`` and ``tests/cases/stuck_drive.sp``, run by
+       ``make startup``; ``make findings`` cases vdh_ramp_1us and vdh_ramp_1ms.
+   * - 18
+     - signoff's extraction keeps every finger as a device, so a mirror of 24 + 12
+       fingers a unit would break CI's 30 minutes.
+     - Breaks CI's time
+     - Each unit is drawn as a main device of 4 fingers of 600 um and a cascode of
+       2, with 2-finger dummies at the row ends.
+     - The cycle bench at tt took 322 s with the extracted mirror against 219 s on
+       the schematic, run one after the other. The CI time is in the README.
