@@ -14,13 +14,18 @@ class SetupError(Exception):
     """A corner, a condition or a tool that a run can't use."""
 
 
+def kit_file(relative, what):
+    """A file of the sky130A kit under PDK_ROOT, or SetupError naming what is missing."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = root / "sky130A" / relative
+    if not path.is_file():
+        raise SetupError(f"no {what} at {path}; set PDK_ROOT to the folder that holds sky130A")
+    return path
+
+
 def library():
     """The kit's combined model library."""
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    path = root / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not path.is_file():
-        raise SetupError(f"no sky130A model library at {path}; set PDK_ROOT to the folder that holds sky130A")
-    return path
+    return kit_file("libs.tech/combined/sky130.lib.spice", "sky130A model library")
 
 
 def cells_library():

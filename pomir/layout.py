@@ -2,10 +2,11 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+from . import kit
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -21,11 +22,10 @@ class LayoutError(Exception):
 
 
 def tech_file():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    path = root / "sky130A/libs.tech/magic/sky130A.tech"
-    if not path.is_file():
-        raise LayoutError(f"no Magic tech file at {path}; set PDK_ROOT to the folder that holds sky130A")
-    return path
+    try:
+        return kit.kit_file("libs.tech/magic/sky130A.tech", "Magic tech file")
+    except kit.SetupError as error:
+        raise LayoutError(str(error)) from None
 
 
 def kit_values(path):
@@ -256,9 +256,11 @@ def render(gds, png, width=600, height=900):
         raise LayoutError(f"no layout at {gds}; run make layout first")
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
-    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    if properties.is_file():
-        view.load_layer_props(str(properties))
+    try:
+        properties = kit.kit_file("libs.tech/klayout/tech/sky130A.lyp", "KLayout layer properties file")
+    except kit.SetupError as error:
+        raise LayoutError(str(error)) from None
+    view.load_layer_props(str(properties))
     view.max_hier()
     view.zoom_fit()
     Path(png).parent.mkdir(parents=True, exist_ok=True)
