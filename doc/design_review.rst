@@ -214,4 +214,6 @@ mirror. Their runs are recorded in ``doc/wire_faults.rst``, ``doc/startup.rst`` 
      - Each unit is drawn as a main device of 4 fingers of 600 um and a cascode of
        2, with 2-finger dummies at the row ends.
      - The cycle bench at tt took 322 s with the extracted mirror against 219 s on
-       the schematic, run one after the other. The CI time is in the README.
+       the schematic, run one after the other. A whole CI run on a clean clone took
+       54 minutes, so the 30-minute aim is still missed and stands in
+       ``signoff/pending``.

@@ -10,47 +10,65 @@ SystemVerilog sequencer repeats M1 and M2 every millisecond.
 
 ```
  VDH ── pomir_pass ── force_hi ── wire ── Pt100 ── wire ── force_lo ── pomir_mirror ── VSS
-          │ gate (C3, S3)       │              │                        │
-          │                  sense_hi       sense_lo                 imeas = IRTD/32
+          │ gate (C3, S3),      │  1 kOhm      │  1 kOhm                │
+          │ replica limit    sense_hi       sense_lo                 imeas = IRTD/32
  pomir_ota ◄── INP ◄── RA ◄── MUX ◄──┘ or VREF1  │
      out   ◄── INN ◄── RB ◄── MUX ◄─────────────┘ or VREF2 (VREF3 on INN in M1)
      ├── SA ── CA ── IA trim share on INP (coarse share from VREF1 through RA')
      └── SB ── CB ── MP1, MN5 ── IB sink on INN
- pomir_sequencer (VDDL) ── level shifters, forced open by pomir_supply_ok ── every switch
+ pomir_sequencer (VDDL, reset by vdh_ok) ── level shifters, forced open by pomir_supply_ok ── every switch
  source followers ── pomir_test_mux ── atest
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one whole
-run of `signoff run signoff/pomir.toml` on a clean clone, as CI runs it. The corners
-are those of `signoff/pomir.limits.toml`: tt (5.0 V, 27 C), ss_cold (4.75 V, -40 C)
-and ff_hot (5.25 V, 105 C).
+Every figure below comes from one whole run of `signoff run signoff/pomir.toml` and
+`signoff run signoff/pomir_mirror.toml` on a clean clone, as CI runs them. The sense
+mirror is drawn, so every run simulates its extracted layout (capacitance only),
+while the other blocks are simulated from their schematics. A figure marked
+schematic and extracted mirror comes from such a run. The corners are those of
+`signoff/pomir.limits.toml`: tt (5.0 V, 27 C), ss_cold (4.75 V, -40 C) and ff_hot
+(5.25 V, 105 C).
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| \|VDUT - VTG\| 100 us into M3, VTG 2.5 V, 128 Ohm (function) | 3 mV | 0.34 | 0.035 | 1.03 | cycle |
-| \|VDUT - VTG\| at VTG 1.0 V (accuracy_range) | 3 mV | 0.085 | 0.078 | 0.20 | cycle |
-| \|VDUT - VTG\| at VTG 3.5 V (accuracy_range) | 3 mV | 0.27 | 0.089 | 1.57 | cycle |
-| \|VDUT - VTG\| over 16 mismatch samples (accuracy_mismatch) | 3 mV | 0.33 to 0.35 | | | cycle |
-| \|VDUT - VTG\| as valid rises (project row valid_settled) | 3 mV | 0.34 | 0.035 | 1.03 | cycle |
-| VDUT droop over a 1 ms hold at 105 C | 1 mV | 0.019 | 0.015 | 0.024 | droop |
-| Measured-resistance noise, 1 Hz to 1 kHz, estimate from .noise | 4 mOhm | 2.60 | 2.91 | 2.33 | noise |
-| Mirror linearity after a one-point trim at 19.5 mA | 0.2 % | 0.0019 | 0.0009 | 0.0044 | mirror |
-| Mirror linearity over 32 mismatch samples | 0.2 % | 0.079 | | | mirror |
-| Drive-loop phase margin, worst of 80 and 160 Ohm, VTG 1.0 and 2.5 V | 55 deg | 72.6 | 76.4 | 67.6 | loop_drive |
-| Drive-loop phase margin at VTG 3.5 V, 160 Ohm | 55 deg | 79.7 | 88.4 | 73.1 | loop_drive |
-| M1 and M2 calibration loop phase margins | 45 deg | 87.9, 87.6 | 88.3, 87.9 | 87.4, 87.3 | loop_cal |
-| Share of VDH power in the RTD, VTG 3.5 V, 128 Ohm, VDH 5.25 V | 62 % | 64.4 | 64.4 | 64.4 | power |
-| Quiescent power, RTD and IMEAS excluded | 4 mW | 0.45 | | | power |
-| Largest \|VDUT - VTG\| while C3 holds the drive through the first regular frame's M1 and M2 (project row frame_hold) | 3 mV | 3.85 | 4.01 | 2.98 | frame |
-| The same, averaged over M1 and M2 (project row frame_hold_average) | 3 mV | 0.70 | 1.33 | 0.37 | frame |
-| Largest \|VDUT - VTG\| while valid is high in the first regular frame (project row frame_drive) | 3 mV | 0.34 | 0.11 | 1.02 | frame |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
+|---|---|---|---|---|---|---|
+| \|VDUT - VTG\| 100 us into M3, VTG 2.5 V, 128 Ohm (function) | 3 mV | 0.38 | 0.14 | 1.07 | cycle | schematic, extracted mirror |
+| \|VDUT - VTG\| at VTG 1.0 V (accuracy_range) | 3 mV | 0.11 | 0.079 | 0.22 | cycle | schematic, extracted mirror |
+| \|VDUT - VTG\| at VTG 3.5 V (accuracy_range), limit built | 3 mV | 0.32 | 0.095 | 1.62 | cycle | schematic, extracted mirror |
+| \|VDUT - VTG\| over 16 mismatch samples (accuracy_mismatch) | 3 mV | 0.37 to 0.41 | | | cycle | schematic, extracted mirror |
+| \|VDUT - VTG\| as valid rises (project row valid_settled) | 3 mV | 0.38 | 0.14 | 1.07 | cycle | schematic, extracted mirror |
+| VDUT droop over a 1 ms hold at 105 C | 1 mV | 0.019 | 0.015 | 0.024 | droop | schematic, extracted mirror |
+| Measured-resistance noise, 1 Hz to 1 kHz, estimate from .noise | 4 mOhm | 2.60 | 2.91 | 2.33 | noise | schematic, extracted mirror |
+| Mirror linearity after a one-point trim at 19.5 mA | 0.2 % | 0.0019 | 0.0009 | 0.0044 | mirror | extracted mirror |
+| Mirror linearity over 32 mismatch samples | 0.2 % | 0.069 | | | mirror | extracted mirror |
+| Mirror linearity, the mirror alone (pomir_mirror configuration) | 0.2 % | 0.0020 | 0.0010 | 0.0048 | mirror | extracted mirror |
+| Drive-loop phase margin, worst of 80 and 160 Ohm, VTG 1.0 and 2.5 V | 55 deg | 72.6 | 76.4 | 67.6 | loop_drive | schematic, extracted mirror |
+| Drive-loop phase margin at VTG 3.5 V, 160 Ohm | 55 deg | 79.7 | 88.3 | 73.1 | loop_drive | schematic, extracted mirror |
+| M1 and M2 calibration loop phase margins | 45 deg | 87.9, 87.6 | 88.3, 87.9 | 87.4, 87.3 | loop_cal | schematic, extracted mirror |
+| Share of VDH power in the RTD, VTG 3.5 V, 128 Ohm, VDH 5.25 V | 62 % | 64.0 | 64.0 | 64.0 | power | schematic, extracted mirror |
+| Quiescent power, RTD and IMEAS excluded | 4 mW | 1.10 | | | power | schematic, extracted mirror |
+| Pass current with force_hi at 0 V (project rows limit_low, limit_high) | 60 to 90 mA | 78.3 | 80.0 | 74.7 | limit | schematic, extracted mirror |
+| Limit flag while the limit acts (project row limit_flag) | 1.4 V | 1.80 | 1.62 | 1.98 | limit | schematic, extracted mirror |
+| Current-limit loop phase margin (project row pm_limit) | 45 deg | 88.7 | 87.5 | 89.5 | limit_loop | schematic, extracted mirror |
+| Largest \|VDUT - VTG\| while C3 holds the drive through the first regular frame's M1 and M2 (project row frame_hold) | 3 mV | 3.79 | 3.81 | 2.86 | frame | schematic, extracted mirror |
+| The same, averaged over M1 and M2 (project row frame_hold_average) | 3 mV | 0.64 | 1.14 | 0.52 | frame | schematic, extracted mirror |
+| Largest \|VDUT - VTG\| while valid is high in the first regular frame (project row frame_drive) | 3 mV | 0.38 | 0.13 | 1.06 | frame | schematic, extracted mirror |
 
-Before calibration the drive offset over 16 mismatch samples at tt (offset bench)
-spans 11.0 to 22.3 mV. The 2 mOhm stretch row for noise is missed. frame_hold is
-missed by a glitch of about 1 ns as the M2 switches close, which is described in
-`doc/design_failures.rst`.
+The drawn mirror passes DRC and LVS, and its layout fault (the output unit's source
+strap without its via) is caught by LVS. The current-limit fault (the replica drawn
+twice as wide) is caught by limit_low. Before calibration the drive offset over 16
+mismatch samples at tt (offset bench, schematic) spans 11.0 to 22.3 mV. The 2 mOhm
+stretch row for noise is missed. frame_hold is missed by a glitch of about 1 ns as
+the M2 switches close, which is described in `doc/design_failures.rst`.
+
+![The sense mirror as drawn](doc/pomir_mirror_layout.png)
+
+The mirror is one row of 33 units with the output unit at its centre and 2-finger
+dummies at both ends. Each unit is a main device of 4 fingers of 600 um under a
+cascode of 2, and returns its source through a strap of equal length, width and via
+count to one star plate. `make pex` gives 23.1 pF of wiring capacitance and a
+largest source-path difference of 0.071 Ohm between units, a ratio error of 0.05 to
+0.064 % computed from the drawn geometry and the kit's sheet and via resistances.
 
 The rows not met yet, and every part of the specification not built yet, are listed
 with their reasons in `signoff/pending`.
@@ -64,20 +82,37 @@ the start frame's M2 the OTA already drives the pass gate, so VDUT is near VTG w
 the first M3 begins.
 
 VTG is set by the references, VTG = VREF1 - VREF2, with VREF2 = 0.9 V and
-VREF3 = 0.7 V. After reset the sequencer runs a start frame with M1 and M2 of
-200 cycles each, then regular frames of 1000 cycles:
+VREF3 = 0.7 V. The sequencer is held in reset while rst_n or vdh_ok is low, and
+leaves it two clocks after both are high. It then runs a start frame with M1 of
+150 cycles and M2 of 250, then regular frames of 1000 cycles:
 
 | Mode | Cycles | Closed | Pass gate |
 |---|---|---|---|
-| M1 | 100 (200 in the start frame) | RA top to VREF1, RB top to VREF2, INN to VREF3, SA | held on C3 |
+| M1 | 100 (150 in the start frame) | RA top to VREF1, RB top to VREF2, INN to VREF3, SA | held on C3 |
 | gap | 2 | none | held on C3 |
-| M2 | 100 (200 in the start frame) | RA top to VREF1, RB top to VREF2, INN to RB, SB | held on C3 (driven by the OTA in the start frame) |
+| M2 | 100 (250 in the start frame) | RA top to VREF1, RB top to VREF2, INN to RB, SB | held on C3 (driven by the OTA in the start frame) |
 | gap | 2 | INN to RB | held on C3 |
 | M3 | 794 | RA top to sense_hi, RB top to sense_lo, INN to RB, S3 | driven by the OTA |
 | gap | 2 | none | held on C3 |
 
 IMEAS equals VTG/(32 R) only in M3, so you must sample it only while valid is high.
 valid rises 20 cycles into M3, and 80 cycles into the first M3 after reset.
+
+## Protection and start-up
+
+A replica of 1/560 of the pass device, with its drain held at the pass drain's
+voltage, limits the drive current to 60 to 90 mA. Above the limit a clamp sources
+current into the pass gate toward VDH, and the flag limit rises at the VDDL level
+from about 62 to 68 mA with force_hi at ground. The sequencer does not act on the
+flag yet, so a lasting short stays at the limit and dissipates 0.27 to 0.39 W in
+the pass device (`doc/wire_faults.rst`). 1 kOhm on chip joins force_hi to sense_hi
+and force_lo to sense_lo, so an open sense wire falls back to two-wire sensing.
+
+pomir_supply_ok compares 0.44 of VDH with VDDL and raises vdh_ok at 2.28 times
+VDDL (3.68 to 4.51 V of VDH over the VDDL range), with about 0.1 V of hysteresis.
+Every arrival of VDH, including a dip below that threshold, therefore runs a start
+frame. The start-up cases and the drive from a pass gate at VDH are recorded in
+`doc/startup.rst`.
 
 ## Ports
 
@@ -91,11 +126,13 @@ valid rises 20 cycles into M3, and 80 cycles into the first M3 after reset.
 | vref1, vref2, vref3 | in | | VREF2 = 0.9 V, VREF1 = VREF2 + VTG, VREF3 = 0.7 V |
 | ibias | in | | 10 uA sunk by the chip's bias from a PMOS diode in pomir_ota |
 | atest | out | | Test mux output |
+| vdh_ok | out | VDDL | High once VDH is up; holds the sequencer in reset until then |
+| limit | out | VDDL | High while the current limit acts |
 | phi1, phi2, phi3, phi12, phi23, s3, drive_en and their _n | in | VDDL | Sequencer controls in both polarities |
 | tmux_en, t0 to t3 and their _n | in | VDDL | Test mux controls |
 
-The sequencer (`rtl/pomir_sequencer.sv`) takes clk (1 MHz) and rst_n and gives the
-controls above and valid.
+The sequencer (`rtl/pomir_sequencer.sv`) takes clk (1 MHz), rst_n and vdh_ok and
+gives the controls above and valid.
 
 ## Using it
 
@@ -109,29 +146,46 @@ make test
 
 `make sim` writes a plot of VDUT, IMEAS and the modes under `build/`. An unknown
 corner, a supply or temperature outside the specification's range or a missing kit
-stops it with a message. `make noise` runs the noise bench and prints the
-integrated measured-resistance noise, which is an estimate from .noise.
-`make findings` runs the start-up and supply-order cases of the plan review.
+stops it with a message. The other targets are:
+
+| Target | What it runs |
+|---|---|
+| `make noise` | The noise bench, printing the integrated measured-resistance noise, an estimate from .noise |
+| `make findings` | The start-up and supply-order cases, each a variant of the cycle bench |
+| `make startup` | The VDH detector deck, the M3 drive released from the gate at VDH, and the kept stuck-drive deck |
+| `make wire-faults` | force_hi shorted, the RTD shorted and each sense wire open, at the three corners |
+| `make compliance` | The largest VTG within 3 mV against R, at ss, 4.75 V, -40 C and at typical, plotted in `doc/compliance.png` |
+| `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, recorded in `doc/crossings.rst` |
+| `make layout` | Draws the sense mirror in Magic under `build/layout/` and plots it to `doc/pomir_mirror_layout.png` |
+| `make pex` | Extracts the mirror and prints its wiring capacitance and the spread of its units' source paths |
+
+The runs that CI does not make (findings, startup, wire faults, compliance and
+crossings) were run outside CI from the schematic, and their results are kept in `doc/`.
 
 The project needs `signoff`, the sign-off command installed on this machine. CI
-builds everything from source, runs `make test`, then `signoff run
-signoff/pomir.toml` whole, and prints `signoff/pending`. Only a last line of
+builds everything from source (the sequencer and the mirror's layout), runs `make
+test`, then `signoff run` whole on `signoff/pomir.toml` and `signoff/pomir_mirror.toml`,
+and prints `signoff/pending`. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 `signoff/pending`.
 
-A whole CI run on a clean clone took 18.5 minutes on this machine's 8 cores, of
-which the spec check took 1098 s for 107 simulations. It ended with SIGNOFF OPEN,
-because the rows listed in `signoff/pending` are still open. The check spreads its
-simulations over the cores, so a machine with fewer cores takes longer.
+A whole CI run on a clean clone took 54 minutes on this machine's 8 cores, of which
+the spec check of `signoff/pomir.toml` took 2930 s and the whole run of
+`signoff/pomir_mirror.toml` 3 minutes. It ended with SIGNOFF OPEN for `pomir`,
+because the rows listed in `signoff/pending` are still open, and SIGNOFF PASS for
+`pomir_mirror`. This is longer than the 30 minutes that CI aims at, which
+`signoff/pending` records. The check spreads its simulations over the cores, so a
+machine with fewer cores takes longer.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block, and the top level `pomir.spice` |
+| `layout/` | The Magic Tcl script that draws the sense mirror |
 | `rtl/` | The sequencer and its wrapper for ngspice's d_cosim |
 | `benches/` | ngspice decks, one for each bench named by the rows |
 | `pomir/` | Python behind make: runs, plots, measurements |
-| `tests/` | pytest tests of the measurement code |
+| `tests/` | pytest tests of the measurement code, decks of kept cases (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | Sign-off configuration, the locked rows and the pending list |
-| `doc/` | Design review and design failures |
+| `doc/` | Design review, design failures, start-up, wire faults, crossings and plots |
