@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -13,10 +12,6 @@ from .sim import BUILD
 
 CONFIG = ngspice.ROOT / "tests/cases/crossings.toml"
 LIMITS = (ngspice.ROOT / "signoff/pomir.limits.toml", ngspice.ROOT / "signoff/pomir.toml")
-# The combined name first, since its parts would otherwise be swapped one at a time
-PASSIVE_NAMES = {"nom": ("res_typical__cap_typical", "res_nom", "cap_nom"),
-                 "low": ("res_low__cap_low", "res_low", "cap_low"),
-                 "high": ("res_high__cap_high", "res_high", "cap_high")}
 
 
 class CrossingError(Exception):
@@ -36,7 +31,7 @@ def load(path=CONFIG):
         missing = {"name", "process", "passives", "temp", "vdd", "vddl"} - set(crossing)
         if missing:
             raise CrossingError(f"{path}: crossing {crossing.get('name', '?')} lacks {', '.join(sorted(missing))}")
-        if crossing["process"] not in kit.PROCESSES or crossing["passives"] not in PASSIVE_NAMES:
+        if crossing["process"] not in kit.PROCESSES or crossing["passives"] not in kit.PASSIVE_CORNERS:
             raise CrossingError(f"{path}: crossing {crossing['name']} has an unknown process or passive corner")
     return benches, crossings
 
@@ -70,29 +65,16 @@ def judge(value, low, high):
     return "pass"
 
 
-def swap_passives(deck, passives):
-    """The deck with the kit's passive corner changed in its model lines only."""
-    def swap(match):
-        line = match[0]
-        for group in PASSIVE_NAMES.values():
-            for old, new in zip(group, PASSIVE_NAMES[passives]):
-                line = line.replace(f"/{old}", f"/{new}").replace(f"_{old}", f"_{new}")
-        return line
-    swapped, count = re.subn(r"(?m)^\.include \S*libs\.tech\S*(parameters_(res|cap)_|rescap/)\S*$", swap, deck)
-    if count < 3:
-        raise CrossingError("the deck's header no longer names the kit's passive corner")
-    return swapped
-
-
 def run_one(crossing, bench):
     folder = BUILD / "crossings" / f"{crossing['name']}_{bench}"
     parameters = {"vdd": crossing["vdd"], "vddl": crossing["vddl"]}
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "figures.json").unlink(missing_ok=True)
-    deck = ngspice.compose(bench, crossing["process"], crossing["temp"], parameters, folder=folder)
+    deck = ngspice.compose(bench, crossing["process"], crossing["temp"], parameters, folder=folder,
+                           passive=crossing["passives"])
     print(f"crossings: {crossing['name']}: {bench} in {folder}", flush=True)
     try:
-        figures, seconds = ngspice.figures(swap_passives(deck, crossing["passives"]), folder, bench)
+        figures, seconds = ngspice.figures(deck, folder, bench)
     except ngspice.RunError as error:
         print(f"crossings: {crossing['name']}: {bench} failed: {error}", flush=True)
         return crossing, bench, None, 0.0

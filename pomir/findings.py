@@ -50,7 +50,7 @@ REVERSAL_LIMIT = 10e-9
 
 def only_small_reversals(log, limit=REVERSAL_LIMIT):
     """True if the log's only errors are time reversals of the d_cosim shim, each shorter than limit seconds."""
-    errors = [line.strip() for line in log.split("\n") if ngspice.ERROR.search(line) and "measure" not in line.lower()]
+    errors = ngspice.errors(log)
     if not errors:
         return False
     for line in errors:

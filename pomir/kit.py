@@ -7,6 +7,7 @@ from pathlib import Path
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 # Passive corners go with the process as in the sign-off corners.
 PASSIVES = {"tt": "nom", "ss": "high", "ff": "low", "sf": "nom", "fs": "nom"}
+PASSIVE_CORNERS = ("nom", "low", "high")
 RANGES = {"VDH": (4.75, 5.25), "VDDL": (1.62, 1.98), "TEMP": (-40.0, 105.0), "VTG": (1.0, 3.5), "RTD": (80.0, 160.0)}
 
 
@@ -62,12 +63,14 @@ def _section(path, name):
             yield line
 
 
-def model_lines(process, mismatch=False):
-    """The cards that load the kit at this process corner, with its passive corner swapped in."""
+def model_lines(process, mismatch=False, passive=None):
+    """The cards that load the kit at this process corner, with its passive corner (by default the process's own) swapped in."""
     if process not in PROCESSES:
         raise SetupError(f"unknown corner {process!r}: choose one of {', '.join(PROCESSES)}")
+    passive = passive or PASSIVES[process]
+    if passive not in PASSIVE_CORNERS:
+        raise SetupError(f"unknown passive corner {passive!r}: choose one of {', '.join(PASSIVE_CORNERS)}")
     lines = list(_section(library(), process + ("_mm" if mismatch else "")))
-    passive = PASSIVES[process]
     if passive != "nom":
         text = "\n".join(lines)
         text = text.replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")

@@ -39,9 +39,14 @@ def values(log):
     return found
 
 
-def header(process, temp, seed=None):
+def errors(log):
+    """The error lines of an ngspice log, failed measures aside."""
+    return [line.strip() for line in log.split("\n") if ERROR.search(line) and "measure" not in line.lower()]
+
+
+def header(process, temp, seed=None, passive=None):
     """Model cards and conditions that stand ahead of a deck's body."""
-    lines = model_lines(process, mismatch=seed is not None)
+    lines = model_lines(process, mismatch=seed is not None, passive=passive)
     lines += [f".include {cells_library()}", f".temp {temp:g}", f".option seed={seed or 1}"]
     return "\n".join(lines) + "\n"
 
@@ -61,7 +66,7 @@ def _inline(path, seen=()):
     return lines
 
 
-def compose(bench, process, temp, parameters, seed=None, folder=None):
+def compose(bench, process, temp, parameters, seed=None, folder=None, passive=None):
     """A runnable deck: the bench with its includes written out, after the models, and its parameters set last.
 
     ngspice lowers the case of a d_cosim path, so the compiled RTL is linked into folder and named there.
@@ -84,7 +89,7 @@ def compose(bench, process, temp, parameters, seed=None, folder=None):
             link.symlink_to(source)
             text = text.replace(f"$ROOT/{target}", source.name)
     settings = " ".join(f"{name}={value:g}" for name, value in parameters.items())
-    return f"{title}\n{header(process, temp, seed)}{text}\n.param {settings}\n.end\n"
+    return f"{title}\n{header(process, temp, seed, passive)}{text}\n.param {settings}\n.end\n"
 
 
 def run(deck, folder, name, raw=False):
@@ -106,9 +111,9 @@ def run(deck, folder, name, raw=False):
         raise SetupError("ngspice is not on the PATH") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line.strip() for line in log.split("\n") if ERROR.search(line) and "measure" not in line.lower()]
-    if done.returncode or errors:
-        raise RunError(f"ngspice failed on {folder / name}.sp: {errors[0] if errors else f'exit code {done.returncode}'}")
+    found = errors(log)
+    if done.returncode or found:
+        raise RunError(f"ngspice failed on {folder / name}.sp: {found[0] if found else f'exit code {done.returncode}'}")
     return log
 
 

@@ -80,3 +80,35 @@ def test_slow_corner_takes_the_high_passives():
     lines = "\n".join(kit.model_lines("ss"))
     assert "parameters_res_high" in lines and "parameters_cap_high" in lines and "res_nom" not in lines
     assert "parameters_fet_ss" in lines
+
+
+def test_a_crossing_takes_the_passives_it_names():
+    fast_slow = "\n".join(kit.model_lines("ff", passive="high"))
+    print("checking ff transistors with high passives, and ss with low")
+    assert "parameters_fet_ff" in fast_slow
+    assert "parameters_res_high" in fast_slow and "parameters_cap_high" in fast_slow
+    assert "rescap/res_high__cap_high.spice" in fast_slow and "rescap/res_high__cap_high__lin.spice" in fast_slow
+    assert "res_low" not in fast_slow and "res_nom" not in fast_slow
+    slow_fast = "\n".join(kit.model_lines("ss", passive="low"))
+    assert "parameters_res_low" in slow_fast and "res_high" not in slow_fast
+
+
+def test_a_crossing_can_take_nominal_passives():
+    nominal = "\n".join(kit.model_lines("ff", passive="nom"))
+    assert "rescap/res_typical__cap_typical.spice" in nominal and "parameters_res_nom" in nominal
+    assert "res_low" not in nominal
+
+
+def test_an_unknown_passive_corner_is_refused():
+    with pytest.raises(kit.SetupError, match="passive"):
+        kit.model_lines("ff", passive="medium")
+
+
+def test_the_header_carries_the_chosen_passives():
+    assert "parameters_res_high" in ngspice.header("ff", 27, passive="high")
+    assert "parameters_res_low" in ngspice.header("ff", 27)
+
+
+def test_errors_skip_failed_measures():
+    log = "Error: no such vector\n meas tran x when v(a)=1 failed!\nError on line 3 of measure\nvdut = 2.5\n"
+    assert ngspice.errors(log) == ["Error: no such vector"]
