@@ -6,7 +6,8 @@ POMIR cycle: power-up, start frame and first drive
 
 .param vtg=2.5 rtd=128 vdd=5.0 vddl=1.8
 
-.include dut.sp
+.include dut_sequenced.sp
+.include tester_idle.sp
 
 * Free-running 1 MHz clock
 vclk clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)

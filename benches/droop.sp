@@ -6,7 +6,8 @@ POMIR droop: VDUT over a 1 ms hold in M3 after the start frame
 
 .param vtg=2.5 rtd=128 vdd=5.0 vddl=1.8
 
-.include dut.sp
+.include dut_sequenced.sp
+.include tester_idle.sp
 vatest atest 0 0
 
 * Clock stops 460 cycles in, so the sequencer stays in M3 and CA and CB hold

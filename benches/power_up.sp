@@ -18,17 +18,35 @@ vrst rst_src 0 pwl(0 0 38u 0 38.002u {vddl})
 rrst rst_src rst_n 50
 xrst rst_n vss_l vss_l vddl vddl rst_buf sky130_fd_sc_hd__clkbuf_2
 
-* VDH detector output into the sequencer's reset
+* VDH detector output into the sequencer's reset, and the limit flag
 xvdh_ok vdh_ok vss_l vss_l vddl vddl vdh_ok_buf sky130_fd_sc_hd__clkbuf_2
+xlimit limit vss_l vss_l vddl vddl limit_buf sky130_fd_sc_hd__clkbuf_2
+
+* Tester pins through 50 Ohm into kit buffers, driven at their _src nodes by each deck
+rstep_mode step_mode_src step_mode 50
+xstep_mode step_mode vss_l vss_l vddl vddl step_mode_buf sky130_fd_sc_hd__clkbuf_2
+rstep step_src step 50
+xstep step vss_l vss_l vddl vddl step_buf sky130_fd_sc_hd__clkbuf_2
+rtmux_en tmux_en_src tmux_en 50
+xtmux_en tmux_en vss_l vss_l vddl vddl tmux_en_buf sky130_fd_sc_hd__clkbuf_2
+rtsel1 tsel1_src tsel1 50
+xtsel1 tsel1 vss_l vss_l vddl vddl tsel1_buf sky130_fd_sc_hd__clkbuf_2
+rtsel0 tsel0_src tsel0 50
+xtsel0 tsel0 vss_l vss_l vddl vddl tsel0_buf sky130_fd_sc_hd__clkbuf_2
 
 * Sequencer RTL
-abridge_in [clk_buf rst_buf vdh_ok_buf] [clk_d rst_d vdh_ok_d] logic_in
+abridge_in [clk_buf rst_buf vdh_ok_buf limit_buf step_mode_buf step_buf tmux_en_buf tsel1_buf tsel0_buf]
++ [clk_d rst_d vdh_ok_d limit_d step_mode_d step_d tmux_en_d tsel1_d tsel0_d] logic_in
 * One threshold, so an edge never passes through an unknown state that Verilog would count as a second edge
 .model logic_in adc_bridge in_low={0.5 * vddl} in_high={0.5 * vddl}
-asequencer [clk_d rst_d vdh_ok_d] [phi1_d phi1_n_d phi2_d phi2_n_d phi3_d phi3_n_d phi12_d phi12_n_d phi23_d phi23_n_d s3_d s3_n_d drive_en_d drive_en_n_d valid_d] sequencer
+asequencer [clk_d rst_d vdh_ok_d limit_d step_mode_d step_d tmux_en_d tsel1_d tsel0_d]
++ [phi1_d phi1_n_d phi2_d phi2_n_d phi3_d phi3_n_d phi12_d phi12_n_d phi23_d phi23_n_d s3_d s3_n_d drive_en_d drive_en_n_d valid_d
++ mux_en_d mux_en_n_d t0_d t0_n_d t1_d t1_n_d t2_d t2_n_d t3_d t3_n_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pomir_sequencer.vvp"]
-abridge_out [phi1_d phi1_n_d phi2_d phi2_n_d phi3_d phi3_n_d phi12_d phi12_n_d phi23_d phi23_n_d s3_d s3_n_d drive_en_d drive_en_n_d valid_d]
-+ [phi1_a phi1_n_a phi2_a phi2_n_a phi3_a phi3_n_a phi12_a phi12_n_a phi23_a phi23_n_a s3_a s3_n_a drive_en_a drive_en_n_a valid_a] logic_out
+abridge_out [phi1_d phi1_n_d phi2_d phi2_n_d phi3_d phi3_n_d phi12_d phi12_n_d phi23_d phi23_n_d s3_d s3_n_d drive_en_d drive_en_n_d valid_d
++ mux_en_d mux_en_n_d t0_d t0_n_d t1_d t1_n_d t2_d t2_n_d t3_d t3_n_d]
++ [phi1_a phi1_n_a phi2_a phi2_n_a phi3_a phi3_n_a phi12_a phi12_n_a phi23_a phi23_n_a s3_a s3_n_a drive_en_a drive_en_n_a valid_a
++ mux_en_a mux_en_n_a t0_a t0_n_a t1_a t1_n_a t2_a t2_n_a t3_a t3_n_a] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vddl} t_rise=1n t_fall=1n
 
 * Drive each control from the complement of its opposite output through a kit inverter at VDDL
@@ -46,5 +64,15 @@ xinv11 s3_a vss_l vss_l vddl vddl s3_n sky130_fd_sc_hd__inv_2
 xinv12 s3_n_a vss_l vss_l vddl vddl s3 sky130_fd_sc_hd__inv_2
 xinv13 drive_en_a vss_l vss_l vddl vddl drive_en_n sky130_fd_sc_hd__inv_2
 xinv14 drive_en_n_a vss_l vss_l vddl vddl drive_en sky130_fd_sc_hd__inv_2
+xinv15 mux_en_a vss_l vss_l vddl vddl mux_en_n sky130_fd_sc_hd__inv_2
+xinv16 mux_en_n_a vss_l vss_l vddl vddl mux_en sky130_fd_sc_hd__inv_2
+xinv17 t0_a vss_l vss_l vddl vddl t0_n sky130_fd_sc_hd__inv_2
+xinv18 t0_n_a vss_l vss_l vddl vddl t0 sky130_fd_sc_hd__inv_2
+xinv19 t1_a vss_l vss_l vddl vddl t1_n sky130_fd_sc_hd__inv_2
+xinv20 t1_n_a vss_l vss_l vddl vddl t1 sky130_fd_sc_hd__inv_2
+xinv21 t2_a vss_l vss_l vddl vddl t2_n sky130_fd_sc_hd__inv_2
+xinv22 t2_n_a vss_l vss_l vddl vddl t2 sky130_fd_sc_hd__inv_2
+xinv23 t3_a vss_l vss_l vddl vddl t3_n sky130_fd_sc_hd__inv_2
+xinv24 t3_n_a vss_l vss_l vddl vddl t3 sky130_fd_sc_hd__inv_2
 xvalid valid_a vss_l vss_l vddl vddl valid sky130_fd_sc_hd__buf_2
 cvalid valid 0 50f

@@ -1,33 +1,53 @@
 // POMIR sequencer
 
 module pomir_sequencer #(
-    parameter int CAL_START_A  = 150,
-    parameter int CAL_START_B  = 250,
-    parameter int CAL          = 100,
-    parameter int GAP          = 2,
-    parameter int DRIVE        = 794,
-    parameter int SETTLE_START = 80,
-    parameter int SETTLE       = 20
+    parameter int CAL_START_A   = 150,
+    parameter int CAL_START_B   = 250,
+    parameter int CAL           = 100,
+    parameter int GAP           = 2,
+    parameter int DRIVE         = 794,
+    parameter int SETTLE_START  = 80,
+    parameter int SETTLE        = 20,
+    parameter int LIMIT_BLANK   = 10,
+    parameter int HICCUP_FRAMES = 63
 ) (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic vdh_ok,
-    output logic phi1,
-    output logic phi1_n,
-    output logic phi2,
-    output logic phi2_n,
-    output logic phi3,
-    output logic phi3_n,
-    output logic phi12,
-    output logic phi12_n,
-    output logic phi23,
-    output logic phi23_n,
-    output logic s3,
-    output logic s3_n,
-    output logic drive_en,
-    output logic drive_en_n,
-    output logic valid
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       vdh_ok,
+    input  logic       limit,
+    input  logic       step_mode,
+    input  logic       step,
+    input  logic       tmux_en,
+    input  logic [1:0] tsel,
+    output logic       phi1,
+    output logic       phi1_n,
+    output logic       phi2,
+    output logic       phi2_n,
+    output logic       phi3,
+    output logic       phi3_n,
+    output logic       phi12,
+    output logic       phi12_n,
+    output logic       phi23,
+    output logic       phi23_n,
+    output logic       s3,
+    output logic       s3_n,
+    output logic       drive_en,
+    output logic       drive_en_n,
+    output logic       valid,
+    output logic       mux_en,
+    output logic       mux_en_n,
+    output logic       t0,
+    output logic       t0_n,
+    output logic       t1,
+    output logic       t1_n,
+    output logic       t2,
+    output logic       t2_n,
+    output logic       t3,
+    output logic       t3_n
 );
+
+    localparam int FRAME = 2 * CAL + 3 * GAP + DRIVE;
+    localparam int HICCUP_CYCLES = HICCUP_FRAMES * FRAME;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -36,16 +56,34 @@ module pomir_sequencer #(
         CAL_B,
         GAP_B,
         DRIVE_ON,
-        GAP_C
+        GAP_C,
+        HICCUP
     } mode_t;
 
     mode_t mode;
-    logic [9:0] remaining;
-    logic [9:0] elapsed;
+    mode_t next;
+    logic [15:0] remaining;
+    logic [9:0] settled;
+    logic [9:0] limited;
     logic first_frame;
+    logic hiccup_due;
+    logic held;
+    logic overload;
+    logic leave;
     logic supply_rst_n;
     logic [1:0] run_sync;
     logic run_n;
+    logic [5:0] pins_meta;
+    logic [5:0] pins;
+    logic limit_seen;
+    logic step_mode_seen;
+    logic step_seen;
+    logic step_last;
+    logic step_pulse;
+    logic tmux_en_seen;
+    logic [1:0] tsel_seen;
+    logic [1:0] tsel_last;
+    logic selected;
 
     // Reset synchroniser
     // A low rst_n or vdh_ok resets at once; the release waits two clocks, so
@@ -61,15 +99,34 @@ module pomir_sequencer #(
 
     assign run_n = run_sync[1];
 
+    // Synchronise the tester pins and the limit flag
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
+            pins_meta <= '0;
+            pins      <= '0;
+            step_last <= 1'b0;
+            tsel_last <= '0;
+        end else begin
+            pins_meta <= {limit, step_mode, step, tmux_en, tsel};
+            pins      <= pins_meta;
+            step_last <= step_seen;
+            tsel_last <= tsel_seen;
+        end
+    end
+
+    assign {limit_seen, step_mode_seen, step_seen, tmux_en_seen, tsel_seen} = pins;
+    assign step_pulse = step_seen && !step_last;
+
     // Length of each mode in clock cycles
     // The start frame gives M2 the larger share of its 400 calibration cycles,
     // since the OTA must first slew CB and C3 down from VDH there.
-    function automatic logic [9:0] length(mode_t m, logic first);
+    function automatic logic [15:0] length(mode_t m, logic first);
         case (m)
-            CAL_A:    length = first ? 10'(CAL_START_A) : 10'(CAL);
-            CAL_B:    length = first ? 10'(CAL_START_B) : 10'(CAL);
-            DRIVE_ON: length = 10'(DRIVE);
-            default:  length = 10'(GAP);
+            CAL_A:    length = first ? 16'(CAL_START_A) : 16'(CAL);
+            CAL_B:    length = first ? 16'(CAL_START_B) : 16'(CAL);
+            DRIVE_ON: length = 16'(DRIVE);
+            HICCUP:   length = 16'(HICCUP_CYCLES);
+            default:  length = 16'(GAP);
         endcase
     endfunction
 
@@ -80,28 +137,69 @@ module pomir_sequencer #(
             CAL_B:    following = GAP_B;
             GAP_B:    following = DRIVE_ON;
             DRIVE_ON: following = GAP_C;
+            HICCUP:   following = IDLE;
             default:  following = CAL_A;
         endcase
     endfunction
+
+    // Decide when the mode ends
+    // Step mode holds M1, M2 and M3 until a step pulse, but never a gap. A held
+    // M3 still ends once the flag has been seen for about a regular M3.
+    // The flag reaches the counter a few cycles after S3 closes, so an M3 counts
+    // as spent in limit when the flag is seen on every cycle after its first LIMIT_BLANK.
+    assign held     = step_mode_seen && (mode == CAL_A || mode == CAL_B || mode == DRIVE_ON);
+    assign overload = mode == DRIVE_ON && limit_seen && limited >= 10'(DRIVE - LIMIT_BLANK - 1);
+    assign leave    = mode == IDLE || (held ? step_pulse || overload : remaining == 16'd1);
+
+    always_comb begin
+        if (mode == GAP_C && hiccup_due)
+            next = HICCUP;
+        else
+            next = following(mode);
+    end
 
     // Frame counter
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
             mode        <= IDLE;
             remaining   <= '0;
-            elapsed     <= '0;
             first_frame <= 1'b1;
-        end else if (mode == IDLE || remaining == 10'd1) begin
-            mode      <= following(mode);
-            remaining <= length(following(mode), first_frame && mode != GAP_C);
-            elapsed   <= '0;
+            hiccup_due  <= 1'b0;
+        end else if (leave) begin
+            mode       <= next;
+            remaining  <= length(next, first_frame && mode != GAP_C);
+            hiccup_due <= overload;
             if (mode == GAP_C)
-                first_frame <= 1'b0;
-        end else begin
-            remaining <= remaining - 10'd1;
-            elapsed   <= elapsed + 10'd1;
+                first_frame <= hiccup_due;
+        end else if (!held) begin
+            remaining <= remaining - 16'd1;
         end
     end
+
+    // Count the drive's settling and its time in limit
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
+            settled <= '0;
+            limited <= '0;
+        end else if (leave || mode != DRIVE_ON) begin
+            settled <= '0;
+            limited <= '0;
+        end else if (limit_seen) begin
+            settled <= '0;
+            if (limited != '1)
+                limited <= limited + 10'd1;
+        end else begin
+            limited <= '0;
+            if (settled != '1)
+                settled <= settled + 10'd1;
+        end
+    end
+
+    // Test mux selection
+    // A change of tsel opens every gate for a cycle before the new one closes,
+    // so two followers never drive atest together and a capture that splits
+    // the two bits never reaches the mux.
+    assign selected = tmux_en_seen && tsel_seen == tsel_last;
 
     // Register the controls so that every output comes straight from a flop.
     // S3 also closes in the first M2, so that C3 leaves the start frame at the
@@ -111,6 +209,8 @@ module pomir_sequencer #(
         if (!run_n) begin
             {phi1, phi2, phi3, phi12, phi23, s3, drive_en, valid} <= '0;
             {phi1_n, phi2_n, phi3_n, phi12_n, phi23_n, s3_n, drive_en_n} <= '1;
+            {mux_en, t0, t1, t2, t3} <= '0;
+            {mux_en_n, t0_n, t1_n, t2_n, t3_n} <= '1;
         end else begin
             phi1       <= mode == CAL_A;
             phi1_n     <= mode != CAL_A;
@@ -124,9 +224,20 @@ module pomir_sequencer #(
             phi23_n    <= !(mode == CAL_B || mode == GAP_B || mode == DRIVE_ON);
             s3         <= mode == DRIVE_ON || (first_frame && mode == CAL_B);
             s3_n       <= !(mode == DRIVE_ON || (first_frame && mode == CAL_B));
-            drive_en   <= 1'b1;
-            drive_en_n <= 1'b0;
-            valid      <= mode == DRIVE_ON && elapsed >= 10'(first_frame ? SETTLE_START : SETTLE);
+            drive_en   <= mode != HICCUP;
+            drive_en_n <= mode == HICCUP;
+            valid      <= mode == DRIVE_ON && settled >= 10'(first_frame ? SETTLE_START : SETTLE)
+                          && !limit_seen && !step_mode_seen;
+            mux_en     <= tmux_en_seen;
+            mux_en_n   <= !tmux_en_seen;
+            t0         <= selected && tsel_seen == 2'd0;
+            t0_n       <= !(selected && tsel_seen == 2'd0);
+            t1         <= selected && tsel_seen == 2'd1;
+            t1_n       <= !(selected && tsel_seen == 2'd1);
+            t2         <= selected && tsel_seen == 2'd2;
+            t2_n       <= !(selected && tsel_seen == 2'd2);
+            t3         <= selected && tsel_seen == 2'd3;
+            t3_n       <= !(selected && tsel_seen == 2'd3);
         end
     end
 

@@ -6,7 +6,8 @@ POMIR stuck drive: the cycle deck with the saves and measures of the nominal fin
 
 .param vtg=2.5 rtd=128 vdd=5.0 vddl=1.8
 
-.include ../../benches/dut.sp
+.include ../../benches/dut_sequenced.sp
+.include ../../benches/tester_idle.sp
 
 * Free-running 1 MHz clock
 vclk clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)

@@ -1,0 +1,705 @@
+// POMIR sequencer testbench
+`timescale 1ns / 1ps
+
+module pomir_sequencer_tb;
+
+    // Expected timing in clock cycles
+    localparam int START_A      = 150;
+    localparam int START_B      = 250;
+    localparam int CAL          = 100;
+    localparam int GAP          = 2;
+    localparam int DRIVE        = 794;
+    localparam int FRAME        = 1000;
+    localparam int SETTLE_START = 80;
+    localparam int SETTLE       = 20;
+    localparam int LIMIT_BLANK  = 10;
+    localparam int HICCUP       = 63 * FRAME;
+
+    // A tester pin reaches the registered outputs within four samples
+    localparam int LATENCY = 4;
+
+    localparam real VTG = 2.5;
+    localparam real R = 128.0;
+    localparam real VALID_ERROR = 3e-3;
+    localparam int SHOWN = 40;
+
+    // Check groups
+    localparam int KNOWN          = 0;
+    localparam int COMPLEMENT     = 1;
+    localparam int OVERLAP        = 2;
+    localparam int SWITCH_S3      = 3;
+    localparam int PHI12_PHI23    = 4;
+    localparam int START_LENGTH   = 5;
+    localparam int REGULAR_LENGTH = 6;
+    localparam int GAP_LENGTH     = 7;
+    localparam int FRAME_LENGTH   = 8;
+    localparam int VALID_MODE     = 9;
+    localparam int VALID_DRIVE    = 10;
+    localparam int VALID_LIMIT    = 11;
+    localparam int VALID_STEP     = 12;
+    localparam int STEP           = 13;
+    localparam int MUX            = 14;
+    localparam int ATEST          = 15;
+    localparam int HICCUP_RUN     = 16;
+    localparam int NO_HICCUP      = 17;
+    localparam int DRIVE_OFF      = 18;
+    localparam int RESET_STATE    = 19;
+    localparam int RESET_VDH      = 20;
+    localparam int RESET_RST      = 21;
+    localparam int RESTART        = 22;
+    localparam int GROUPS         = 23;
+
+    typedef enum int {OPEN, M1, M2, M3, MIXED} phase_t;
+    typedef enum int {NONE, MAY, MUST} expect_t;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic vdh_ok = 1'b0;
+    logic step_mode = 1'b0;
+    logic step = 1'b0;
+    logic tmux_en = 1'b0;
+    logic [1:0] tsel = 2'd0;
+    logic short = 1'b0;
+    logic limit;
+
+    logic phi1, phi1_n, phi2, phi2_n, phi3, phi3_n;
+    logic phi12, phi12_n, phi23, phi23_n, s3, s3_n, drive_en, drive_en_n, valid;
+    logic mux_en, mux_en_n, t0, t0_n, t1, t1_n, t2, t2_n, t3, t3_n;
+
+    pomir_sequencer dut (.*);
+
+    pomir_analog #(.VTG(VTG), .R(R)) analog (
+        .power_ok(vdh_ok),
+        .phi1, .phi2, .phi3, .s3, .drive_en,
+        .mux_en, .t0, .t1, .t2, .t3,
+        .short, .limit
+    );
+
+    always #500 clk = !clk;
+
+    int failures = 0;
+    int checked [GROUPS];
+
+    function automatic string group_name(int group);
+        case (group)
+            KNOWN:          return "outputs known";
+            COMPLEMENT:     return "complements";
+            OVERLAP:        return "phi1, phi2, phi3 apart";
+            SWITCH_S3:      return "S3 with its modes";
+            PHI12_PHI23:    return "phi12 and phi23";
+            START_LENGTH:   return "start frame lengths";
+            REGULAR_LENGTH: return "regular frame lengths";
+            GAP_LENGTH:     return "gaps";
+            FRAME_LENGTH:   return "frame period";
+            VALID_MODE:     return "valid against the modes";
+            VALID_DRIVE:    return "valid against VDUT";
+            VALID_LIMIT:    return "valid against the limit";
+            VALID_STEP:     return "valid in step mode";
+            STEP:           return "step mode";
+            MUX:            return "test mux controls";
+            ATEST:          return "atest";
+            HICCUP_RUN:     return "hiccup";
+            NO_HICCUP:      return "no hiccup";
+            DRIVE_OFF:      return "drive_en low";
+            RESET_STATE:    return "outputs in reset";
+            RESET_VDH:      return "vdh_ok reset";
+            RESET_RST:      return "rst_n reset";
+            RESTART:        return "start after reset";
+            default:        return "unknown group";
+        endcase
+    endfunction
+
+    task automatic fail(string message);
+        failures++;
+        if (failures <= SHOWN)
+            $display("FAIL at %0.1f us: %s", $realtime / 1000.0, message);
+        else if (failures == SHOWN + 1)
+            $display("further failures are counted without a line");
+    endtask
+
+    task automatic expect_that(int group, bit condition, string message);
+        checked[group]++;
+        if (!condition)
+            fail(message);
+    endtask
+
+    task automatic note(string message);
+        $display("%8.1f us  %s", $realtime / 1000.0, message);
+        $fflush();
+    endtask
+
+    // Monitor state
+    phase_t phase = OPEN;
+    phase_t run_phase = OPEN;
+    phase_t last_active = OPEN;
+    int run_length = 0;
+    bit run_checked = 1'b0;
+    bit run_stepped = 1'b0;
+    bit start_frame = 1'b1;
+    int phase_changes = 0;
+    int m1_start = -1;
+    bit frame_clean = 1'b0;
+    bit frame_was_start = 1'b1;
+    int sample = 0;
+    int warmup = 0;
+    bit reset_pulse = 1'b0;
+
+    bit limit_all = 1'b1;
+    bit limit_any = 1'b0;
+    int limit_streak = 0;
+    int first_low = -1;
+    int limit_high_samples = 0;
+    int limit_low_samples = 1000000;
+    expect_t hiccup_expect = NONE;
+    bit hiccup_judged = 1'b1;
+    bit m3_limited = 1'b0;
+    int since_m3 = 0;
+    bit drive_low = 1'b0;
+    int drive_low_length = 0;
+    bit after_hiccup = 1'b0;
+    int hiccups = 0;
+
+    int step_quiet = 1000000;
+    int step_high = 0;
+    int mux_quiet = 0;
+    logic mux_last_en = 1'b0;
+    logic [1:0] mux_last_sel = 2'd0;
+
+    function automatic phase_t phase_of();
+        if (phi1 + phi2 + phi3 > 1)
+            return MIXED;
+        if (phi1)
+            return M1;
+        if (phi2)
+            return M2;
+        if (phi3)
+            return M3;
+        return OPEN;
+    endfunction
+
+    function automatic string phase_name(phase_t p);
+        case (p)
+            OPEN:    return "gap";
+            M1:      return "M1";
+            M2:      return "M2";
+            M3:      return "M3";
+            default: return "overlap";
+        endcase
+    endfunction
+
+    function automatic logic [24:0] outputs();
+        return {phi1, phi1_n, phi2, phi2_n, phi3, phi3_n, phi12, phi12_n, phi23, phi23_n,
+                s3, s3_n, drive_en, drive_en_n, valid, mux_en, mux_en_n,
+                t0, t0_n, t1, t1_n, t2, t2_n, t3, t3_n};
+    endfunction
+
+    function automatic bit reset_outputs();
+        return outputs() === 25'b0101010101010100101010101;
+    endfunction
+
+    // Judge a finished run of one phase
+    task automatic end_run();
+        int wanted;
+        if (!run_checked)
+            return;
+        case (run_phase)
+            M1, M2: begin
+                if (!run_stepped) begin
+                    wanted = start_frame ? (run_phase == M1 ? START_A : START_B) : CAL;
+                    expect_that(start_frame ? START_LENGTH : REGULAR_LENGTH, run_length == wanted,
+                                $sformatf("%s lasted %0d cycles, not %0d", phase_name(run_phase), run_length, wanted));
+                end
+            end
+            M3: begin
+                if (!run_stepped)
+                    expect_that(start_frame ? START_LENGTH : REGULAR_LENGTH, run_length == DRIVE,
+                                $sformatf("M3 lasted %0d cycles, not %0d", run_length, DRIVE));
+            end
+            OPEN: begin
+                if (!after_hiccup && !drive_low)
+                    expect_that(GAP_LENGTH, run_length == GAP,
+                                $sformatf("gap after %s lasted %0d cycles, not %0d", phase_name(last_active), run_length, GAP));
+            end
+            default: ;
+        endcase
+    endtask
+
+    // Decide whether a finished M3 must start a hiccup
+    // An unstepped M3 in limit on every sample must start one, and one whose flag
+    // was seen low well inside it must not. A held M3 ends in a hiccup once its
+    // flag has stayed high for about a regular M3, which the step test judges.
+    task automatic judge_m3();
+        m3_limited = limit_any;
+        since_m3 = 0;
+        if (run_stepped) begin
+            if (limit_streak >= DRIVE)
+                hiccup_expect = MUST;
+            else if (limit_streak < DRIVE - LIMIT_BLANK - 2 * LATENCY)
+                hiccup_expect = NONE;
+            else
+                hiccup_expect = MAY;
+        end else if (limit_all) begin
+            hiccup_expect = MUST;
+        end else if (first_low >= 0 && first_low <= run_length - LATENCY - 1) begin
+            hiccup_expect = NONE;
+        end else begin
+            hiccup_expect = MAY;
+        end
+        hiccup_judged = 1'b0;
+    endtask
+
+    task automatic restart_monitor();
+        run_phase = OPEN;
+        run_length = 0;
+        run_checked = 1'b0;
+        last_active = OPEN;
+        start_frame = 1'b1;
+        frame_clean = 1'b0;
+        m1_start = -1;
+        hiccup_expect = NONE;
+        hiccup_judged = 1'b1;
+        drive_low = 1'b0;
+        after_hiccup = 1'b0;
+        warmup = 0;
+    endtask
+
+    event sampled;
+
+    // Catch a reset pulse that falls between two samples
+    always @(negedge rst_n or negedge vdh_ok)
+        reset_pulse = 1'b1;
+
+    // Sample every output half a cycle after the clock
+    always @(negedge clk) begin
+        sample++;
+        step_quiet = step_mode ? 0 : step_quiet + 1;
+        step_high = step_mode ? step_high + 1 : 0;
+        mux_quiet = (tmux_en !== mux_last_en || tsel !== mux_last_sel) ? 0 : mux_quiet + 1;
+        mux_last_en = tmux_en;
+        mux_last_sel = tsel;
+        limit_high_samples = limit ? limit_high_samples + 1 : 0;
+        limit_low_samples = limit ? 0 : limit_low_samples + 1;
+
+        if (!(rst_n && vdh_ok)) begin
+            expect_that(RESET_STATE, reset_outputs(), $sformatf("outputs %b in reset", outputs()));
+            restart_monitor();
+            reset_pulse = 1'b0;
+        end else begin
+            if (reset_pulse)
+                restart_monitor();
+            reset_pulse = 1'b0;
+            check_sample();
+        end
+        -> sampled;
+    end
+
+    task automatic check_sample();
+        phase_t now;
+
+        // Outputs and their complements
+        expect_that(KNOWN, (^outputs()) !== 1'bx, $sformatf("outputs %b hold X or Z", outputs()));
+        expect_that(COMPLEMENT, phi1 != phi1_n && phi2 != phi2_n && phi3 != phi3_n && phi12 != phi12_n
+                    && phi23 != phi23_n && s3 != s3_n && drive_en != drive_en_n && mux_en != mux_en_n
+                    && t0 != t0_n && t1 != t1_n && t2 != t2_n && t3 != t3_n,
+                    $sformatf("a control equals its complement: %b", outputs()));
+
+        // Start-up after reset
+        if (!drive_en && !drive_low && run_phase == OPEN && !run_checked && last_active == OPEN) begin
+            warmup++;
+            expect_that(RESTART, warmup <= LATENCY, "drive_en still low after the reset was released");
+            expect_that(RESTART, reset_outputs(), $sformatf("outputs %b before the start frame", outputs()));
+            return;
+        end
+
+        now = phase_of();
+        expect_that(OVERLAP, now != MIXED, $sformatf("phi1 %b, phi2 %b, phi3 %b together", phi1, phi2, phi3));
+
+        // S3 against the modes
+        if (s3)
+            expect_that(SWITCH_S3, phi3 || (phi2 && start_frame), "S3 closed outside M3 and the start frame's M2");
+        if (phi3)
+            expect_that(SWITCH_S3, s3, "M3 without S3");
+        if (phi2)
+            expect_that(SWITCH_S3, s3 == start_frame, $sformatf("S3 %b in M2 with the start frame %b", s3, start_frame));
+
+        // Phase changes
+        if (now != run_phase) begin
+            phase_changes++;
+            end_run();
+            if (run_phase == M3 && now == OPEN)
+                judge_m3();
+            if (run_phase != OPEN)
+                last_active = run_phase;
+            if (now == M1) begin
+                if (m1_start >= 0 && frame_clean && !frame_was_start)
+                    expect_that(FRAME_LENGTH, sample - m1_start == FRAME,
+                                $sformatf("frame of %0d cycles, not %0d", sample - m1_start, FRAME));
+                if (last_active == M3)
+                    start_frame = 1'b0;
+                m1_start = sample;
+                frame_clean = step_quiet > LATENCY;
+                frame_was_start = start_frame;
+                after_hiccup = 1'b0;
+            end
+            run_phase = now;
+            run_length = 0;
+            run_checked = 1'b1;
+            run_stepped = step_quiet <= LATENCY;
+            limit_all = 1'b1;
+            limit_any = 1'b0;
+            limit_streak = 0;
+            first_low = -1;
+        end
+
+        // phi12 and phi23 against the modes
+        expect_that(PHI12_PHI23, phi12 == (phi1 || phi2), $sformatf("phi12 %b with phi1 %b, phi2 %b", phi12, phi1, phi2));
+        expect_that(PHI12_PHI23, phi23 == (phi2 || phi3 || (now == OPEN && last_active == M2 && drive_en)),
+                    $sformatf("phi23 %b in the %s after %s", phi23, phase_name(now), phase_name(last_active)));
+
+        // Judge the run so far
+        if (step_mode)
+            run_stepped = 1'b1;
+        if (step_quiet <= LATENCY)
+            frame_clean = 1'b0;
+        if (now == M3) begin
+            limit_all = limit_all && limit;
+            limit_any = limit_any || limit;
+            limit_streak = limit ? limit_streak + 1 : 0;
+            if (!limit && first_low < 0 && run_length >= LIMIT_BLANK + LATENCY)
+                first_low = run_length;
+        end
+        check_valid(now);
+        check_drive(now);
+        check_mux();
+        run_length++;
+    endtask
+
+    // valid only in a settled M3, away from the limit and step mode
+    task automatic check_valid(phase_t now);
+        int settle;
+        bit clean;
+        real error;
+        settle = start_frame ? SETTLE_START : SETTLE;
+        if (!valid) begin
+            if (now == M3 && run_checked && !run_stepped && !limit_any && step_quiet > LATENCY)
+                expect_that(VALID_MODE, run_length < settle,
+                            $sformatf("valid low %0d cycles into a clean M3", run_length));
+            if (limit_high_samples >= LATENCY)
+                checked[VALID_LIMIT]++;
+            if (step_high >= LATENCY)
+                checked[VALID_STEP]++;
+            return;
+        end
+        expect_that(VALID_MODE, now == M3 && s3 && drive_en, $sformatf("valid high in the %s", phase_name(now)));
+        if (run_checked)
+            expect_that(VALID_MODE, run_length >= settle,
+                        $sformatf("valid high %0d cycles into M3, before %0d", run_length, settle));
+        clean = run_checked && !run_stepped && !limit_any && step_quiet > LATENCY;
+        if (clean)
+            checked[VALID_MODE]++;
+
+        // A short pulls VDUT down before the flag can pass the synchroniser, so
+        // the drive is judged only while the flag is low.
+        if (!limit) begin
+            error = analog.vdut - VTG;
+            expect_that(VALID_DRIVE, error <= VALID_ERROR && error >= -VALID_ERROR,
+                        $sformatf("valid high with VDUT %0.6f V", analog.vdut));
+            error = analog.imeas * 32.0 * R - VTG;
+            expect_that(VALID_DRIVE, error <= VALID_ERROR && error >= -VALID_ERROR,
+                        $sformatf("valid high with IMEAS %0.3f uA", analog.imeas * 1e6));
+        end
+        expect_that(VALID_LIMIT, limit_high_samples < LATENCY && (limit || limit_low_samples >= SETTLE),
+                    $sformatf("valid high %0d cycles after the limit flag", limit_low_samples));
+        expect_that(VALID_STEP, step_high < LATENCY, "valid high in step mode");
+    endtask
+
+    // drive_en against the hiccup
+    task automatic check_drive(phase_t now);
+        bit judging;
+        judging = !hiccup_judged && since_m3 == GAP;
+        if (!hiccup_judged && since_m3 < GAP)
+            expect_that(DRIVE_OFF, drive_en, $sformatf("drive_en low %0d cycles after M3", since_m3));
+        if (judging) begin
+            if (hiccup_expect == MUST)
+                expect_that(HICCUP_RUN, !drive_en, "no hiccup after a whole M3 in limit");
+            else if (hiccup_expect == NONE && m3_limited)
+                expect_that(NO_HICCUP, drive_en, "hiccup after an M3 that was not spent in limit");
+            else if (hiccup_expect == NONE && !drive_en)
+                fail("hiccup after an M3 without the limit");
+            hiccup_judged = 1'b1;
+        end
+        if (!hiccup_judged)
+            since_m3++;
+
+        if (!drive_en) begin
+            expect_that(DRIVE_OFF, now == OPEN && !s3 && !valid, "drive_en low with a switch closed");
+            if (!drive_low) begin
+                expect_that(DRIVE_OFF, judging, "drive_en fell outside the gap after M3");
+                drive_low = 1'b1;
+                drive_low_length = 0;
+                note("drive_en low, hiccup");
+            end
+            drive_low_length++;
+        end else if (drive_low) begin
+            expect_that(HICCUP_RUN, drive_low_length == HICCUP,
+                        $sformatf("drive_en low for %0d cycles, not %0d", drive_low_length, HICCUP));
+            expect_that(HICCUP_RUN, now == OPEN, "the retry began without a gap");
+            drive_low = 1'b0;
+            hiccups++;
+            start_frame = 1'b1;
+            after_hiccup = 1'b1;
+            last_active = OPEN;
+            frame_clean = 1'b0;
+            note($sformatf("drive_en back after %0d cycles, start frame", drive_low_length));
+        end
+    endtask
+
+    // Test mux controls, one-hot from tsel while enabled
+    task automatic check_mux();
+        logic [3:0] gates;
+        logic [3:0] wanted;
+        real expected;
+        gates = {t3, t2, t1, t0};
+        expect_that(MUX, $countones(gates) <= 1, $sformatf("test gates %b closed together", gates));
+        if (gates != 0)
+            expect_that(MUX, mux_en, "a test gate closed with the mux disabled");
+        if (mux_quiet <= LATENCY + 1)
+            return;
+        wanted = tmux_en ? 4'b0001 << tsel : 4'b0000;
+        expect_that(MUX, gates == wanted && mux_en == tmux_en,
+                    $sformatf("tmux_en %b, tsel %0d gave mux_en %b and gates %b", tmux_en, tsel, mux_en, gates));
+        if (!tmux_en) begin
+            expect_that(ATEST, analog.atest_z, "atest driven with the mux disabled");
+            return;
+        end
+
+        // Read the selected node through its follower, which lifts CA and drops the others
+        case (tsel)
+            2'd0:    expected = analog.v_out - 0.8;
+            2'd1:    expected = analog.v_ca + 0.7;
+            2'd2:    expected = analog.v_cb - 0.8;
+            default: expected = analog.v_gate - 0.8;
+        endcase
+        expect_that(ATEST, !analog.atest_z && analog.atest - expected < 1e-9 && expected - analog.atest < 1e-9,
+                    $sformatf("atest %0.4f V with tsel %0d, expected %0.4f V", analog.atest, tsel, expected));
+    endtask
+
+    // Stimulus helpers
+
+    // Wait on the monitor, not the clock, so that its counts are fresh
+    task automatic cycles(int count);
+        repeat (count) @(sampled);
+    endtask
+
+    task automatic wait_phase(phase_t wanted, int most, string what);
+        int waited;
+        waited = 0;
+        @(sampled);
+        while (phase_of() != wanted || run_length != 1) begin
+            if (waited >= most) begin
+                fail($sformatf("%s did not begin within %0d cycles", what, most));
+                return;
+            end
+            waited++;
+            @(sampled);
+        end
+    endtask
+
+    task automatic pulse_step(int width);
+        #137 step = 1'b1;
+        cycles(width);
+        #211 step = 1'b0;
+    endtask
+
+    // Step mode through two whole frames of modes
+    task automatic step_test();
+        int changes_at_start;
+        phase_t wanted;
+
+        note("step mode: held in M1");
+        wait_phase(M1, 2 * FRAME, "M1 before step mode");
+        cycles(30);
+        #77 step_mode = 1'b1;
+        cycles(LATENCY + 1);
+        changes_at_start = phase_changes;
+        cycles(1500);
+        expect_that(STEP, phase_of() == M1 && phase_changes == changes_at_start, "the frame counter ran on in step mode");
+
+        for (int i = 0; i < 6; i++) begin
+            case (i % 3)
+                0:       wanted = M2;
+                1:       wanted = M3;
+                default: wanted = M1;
+            endcase
+            changes_at_start = phase_changes;
+            pulse_step(i == 0 ? 40 : 4);
+            cycles(20);
+            expect_that(STEP, phase_of() == wanted && phase_changes == changes_at_start + 2,
+                        $sformatf("a step gave the %s after %0d changes, not the %s after a gap",
+                                  phase_name(phase_of()), phase_changes - changes_at_start, phase_name(wanted)));
+            note($sformatf("step mode: stepped to %s", phase_name(wanted)));
+            changes_at_start = phase_changes;
+            cycles(900);
+            expect_that(STEP, phase_of() == wanted && phase_changes == changes_at_start,
+                        $sformatf("%s did not hold in step mode", phase_name(wanted)));
+        end
+
+        #93 step_mode = 1'b0;
+        note("step mode: released");
+        cycles(2 * FRAME + 200);
+    endtask
+
+    // Test mux through every selection and back off
+    task automatic mux_test();
+        note("test mux: enabled");
+        #301 tmux_en = 1'b1;
+        for (int i = 0; i < 4; i++) begin
+            #123 tsel = 2'(i);
+            cycles(12);
+            expect_that(MUX, {t3, t2, t1, t0} == 4'b0001 << i && mux_en,
+                        $sformatf("tsel %0d gave gates %b", i, {t3, t2, t1, t0}));
+            note($sformatf("test mux: tsel %0d reads atest at %0.4f V", i, analog.atest));
+        end
+        #211 tsel = 2'd1;
+        cycles(150);
+        #50 tmux_en = 1'b0;
+        cycles(12);
+        expect_that(MUX, {mux_en, t3, t2, t1, t0} == 0 && analog.atest_z, "the mux stayed on after tmux_en fell");
+        #50 tsel = 2'd0;
+        note("test mux: disabled");
+    endtask
+
+    // Limit flag episodes
+    task automatic limit_test();
+        int waited;
+
+        note("limit: short from 200 to 400 cycles into M3");
+        wait_phase(M3, 2 * FRAME, "M3 before a short");
+        cycles(200);
+        #181 short = 1'b1;
+        cycles(200);
+        #181 short = 1'b0;
+        cycles(DRIVE - 400 - 5);
+        expect_that(VALID_LIMIT, valid, "valid did not return after the limit flag fell");
+
+        note("limit: short from M2 until 300 cycles into M3");
+        wait_phase(M2, 2 * FRAME, "M2 before a short");
+        #181 short = 1'b1;
+        wait_phase(M3, FRAME, "M3 in a short");
+        cycles(300);
+        #181 short = 1'b0;
+
+        note("limit: short from 100 cycles into M3 until the next M2");
+        wait_phase(M3, 2 * FRAME, "M3 before a short");
+        cycles(100);
+        #181 short = 1'b1;
+        wait_phase(M2, FRAME, "M2 after a short");
+        #181 short = 1'b0;
+        cycles(FRAME);
+
+        note("limit: short through a whole M3");
+        wait_phase(M1, 2 * FRAME, "M1 before a short");
+        #181 short = 1'b1;
+        waited = 0;
+        while (drive_en && waited < 2 * FRAME) begin
+            cycles(1);
+            waited++;
+        end
+        expect_that(HICCUP_RUN, !drive_en, "drive_en stayed high in a lasting short");
+        #181 short = 1'b0;
+        waited = 0;
+        while (!drive_en && waited < HICCUP + 10) begin
+            cycles(1);
+            waited++;
+        end
+        cycles(2 * FRAME + 200);
+    endtask
+
+    // Step mode into a lasting short
+    task automatic step_limit_test();
+        int waited;
+
+        note("step mode: short while M3 is held");
+        wait_phase(M1, 2 * FRAME, "M1 before step mode");
+        #77 step_mode = 1'b1;
+        cycles(LATENCY + 2);
+        pulse_step(4);
+        cycles(10);
+        pulse_step(4);
+        cycles(10);
+        expect_that(STEP, phase_of() == M3, $sformatf("two steps from M1 gave the %s", phase_name(phase_of())));
+        cycles(100);
+        #181 short = 1'b1;
+        waited = 0;
+        while (drive_en && waited < DRIVE + 20) begin
+            cycles(1);
+            waited++;
+        end
+        expect_that(HICCUP_RUN, !drive_en && waited > DRIVE - LIMIT_BLANK,
+                    $sformatf("drive_en low %0d cycles into a short in a held M3", waited));
+        #181 short = 1'b0;
+        waited = 0;
+        while (!drive_en && waited < HICCUP + 10) begin
+            cycles(1);
+            waited++;
+        end
+        cycles(500);
+        expect_that(STEP, phase_of() == M1 && start_frame, "the retry did not hold in the start frame's M1");
+        pulse_step(4);
+        cycles(10);
+        expect_that(STEP, phase_of() == M2 && s3, "the start frame's M2 in step mode without S3");
+        #93 step_mode = 1'b0;
+        note("step mode: released in the start frame");
+        cycles(2 * FRAME + 200);
+    endtask
+
+    // Resets from vdh_ok and rst_n at odd times
+    task automatic reset_test();
+        note("reset: vdh_ok low in M3");
+        wait_phase(M3, 2 * FRAME, "M3 before a VDH dip");
+        cycles(300);
+        #237 vdh_ok = 1'b0;
+        #5 expect_that(RESET_VDH, reset_outputs(), $sformatf("outputs %b 5 ns after vdh_ok fell", outputs()));
+        cycles(4);
+        #111 vdh_ok = 1'b1;
+        wait_phase(M1, LATENCY + 2, "the start frame after vdh_ok returned");
+        expect_that(RESET_VDH, start_frame, "no start frame after vdh_ok returned");
+        cycles(2 * FRAME + 200);
+
+        note("reset: rst_n pulse in M1");
+        wait_phase(M1, 2 * FRAME, "M1 before a reset");
+        cycles(40);
+        #237 rst_n = 1'b0;
+        #5 expect_that(RESET_RST, reset_outputs(), $sformatf("outputs %b 5 ns after rst_n fell", outputs()));
+        #300 rst_n = 1'b1;
+        wait_phase(M1, LATENCY + 2, "the start frame after rst_n");
+        expect_that(RESET_RST, start_frame, "no start frame after rst_n");
+        cycles(2 * FRAME + 200);
+    endtask
+
+    initial begin
+        note("power-up");
+        #3100 vdh_ok = 1'b1;
+        #4300 rst_n = 1'b1;
+        wait_phase(M1, LATENCY + 2, "the start frame after power-up");
+        cycles(3 * FRAME);
+
+        step_test();
+        mux_test();
+        limit_test();
+        step_limit_test();
+        reset_test();
+
+        // Count every group that never ran as a failure
+        for (int group = 0; group < GROUPS; group++) begin
+            $display("%-24s %0d checks", group_name(group), checked[group]);
+            if (checked[group] == 0)
+                fail($sformatf("no check of %s ran", group_name(group)));
+        end
+        if (hiccups < 2)
+            fail($sformatf("%0d hiccups seen, not 2", hiccups));
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
