@@ -11,7 +11,7 @@ from .kit import SetupError, cells_library, model_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|Unable to open|"
-                   r"^Undefined parameter|is not a valid .* line", re.M)
+                   r"^Undefined parameter|is not a valid .* line|mismatched XSPICE", re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+).*failed!", re.M | re.I)
 
@@ -51,8 +51,8 @@ def header(process, temp, seed=None, passive=None):
     return "\n".join(lines) + "\n"
 
 
-def _inline(path, seen=()):
-    """The lines of a project file with the project's own includes written out in place."""
+def _inline(path, seen=(), skip=()):
+    """The lines of a project file with the project's own includes written out in place, less those in skip."""
     lines = []
     for line in path.read_text().split("\n"):
         match = re.match(r"\.include\s+(\S+)", line, re.I)
@@ -60,7 +60,8 @@ def _inline(path, seen=()):
             inner = (path.parent / match[1]).resolve()
             if inner in seen:
                 raise SetupError(f"{path} includes {inner} again")
-            lines += _inline(inner, (*seen, path))
+            if inner not in skip:
+                lines += _inline(inner, (*seen, path), skip)
         elif line.strip().lower() != ".end":
             lines.append(line)
     return lines
@@ -71,10 +72,29 @@ def compose(bench, process, temp, parameters, seed=None, folder=None, passive=No
 
     ngspice lowers the case of a d_cosim path, so the compiled RTL is linked into folder and named there.
     """
+    title, text = _body(bench, folder)
+    settings = " ".join(f"{name}={value:g}" for name, value in parameters.items())
+    return f"{title}\n{header(process, temp, seed, passive)}{text}\n.param {settings}\n.end\n"
+
+
+def compose_with(bench, header_text, netlist, parameters, folder):
+    """A runnable deck on a given header and netlist of the leaf cells, as a command bench gets them from signoff.
+
+    The top level is still read from cells/pomir.spice, but its leaf cells come from netlist.
+    """
+    leaves = {path.resolve() for path in (ROOT / "cells").glob("pomir_*.spice")}
+    title, text = _body(bench, folder, leaves)
+    settings = " ".join(f"{name}={value:g}" for name, value in parameters.items())
+    return (f"{title}\n{header_text.rstrip()}\n.include {Path(netlist).resolve()}\n.include {cells_library()}\n"
+            f"{text}\n.param {settings}\n.end\n")
+
+
+def _body(bench, folder, skip=()):
+    """The title and the inlined body of a bench, with its d_cosim files linked into folder."""
     path = ROOT / "benches" / f"{bench}.sp"
     if not path.is_file():
         raise SetupError(f"no bench {path}")
-    title, *body = _inline(path)
+    title, *body = _inline(path, skip=skip)
     text = "\n".join(body)
     if "$ROOT/" in text:
         if folder is None:
@@ -88,8 +108,7 @@ def compose(bench, process, temp, parameters, seed=None, folder=None, passive=No
             link.unlink(missing_ok=True)
             link.symlink_to(source)
             text = text.replace(f"$ROOT/{target}", source.name)
-    settings = " ".join(f"{name}={value:g}" for name, value in parameters.items())
-    return f"{title}\n{header(process, temp, seed, passive)}{text}\n.param {settings}\n.end\n"
+    return title, text
 
 
 def run(deck, folder, name, raw=False):
@@ -122,3 +141,40 @@ def figures(deck, folder, name, raw=False):
     start = time.monotonic()
     log = run(deck, folder, name, raw)
     return values(log), time.monotonic() - start
+
+
+# The d_cosim shim prints this when ngspice rejects a step that Icarus has already run past.
+REVERSAL = re.compile(r"^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!$")
+REVERSAL_LIMIT = 10e-9
+
+
+def only_small_reversals(log, limit=REVERSAL_LIMIT):
+    """True if the log's only errors are time reversals of the d_cosim shim, each shorter than limit seconds."""
+    found_errors = errors(log)
+    if not found_errors:
+        return False
+    for line in found_errors:
+        found = REVERSAL.match(line)
+        if not found or not 0 <= float(found[1]) - float(found[2]) < limit:
+            return False
+    return True
+
+
+def figures_past_reversals(deck, folder, name, who):
+    """Figures and seconds of one run with RTL, keeping a run whose only errors are short time reversals of the shim.
+
+    An edge that reaches Icarus inside a step that ngspice then rejects lands at most REVERSAL_LIMIT early;
+    any other error, or a longer reversal, still fails the run.
+    """
+    start = time.monotonic()
+    try:
+        return figures(deck, folder, name)
+    except RunError:
+        path = Path(folder) / f"{name}.log"
+        log = path.read_text() if path.is_file() else ""
+        if not only_small_reversals(log):
+            raise
+        count = sum(bool(REVERSAL.match(line.strip())) for line in log.split("\n"))
+        print(f"{who}: {name}: kept despite {count} time reversals of the d_cosim shim, each under "
+              f"{REVERSAL_LIMIT * 1e9:g} ns", flush=True)
+        return values(log), time.monotonic() - start
