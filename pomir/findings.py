@@ -43,37 +43,15 @@ START_M1, START_M2 = 150, 250
 SUPPLY_RAMPS = ("vvref1 vref1_src", "vvref2 vref2_src", "vvref3 vref3_src", "iibias ibias")
 
 
-# The d_cosim shim prints this when ngspice rejects a step that Icarus has already run past.
-REVERSAL = re.compile(r"^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!$")
-REVERSAL_LIMIT = 10e-9
-
-
-def only_small_reversals(log, limit=REVERSAL_LIMIT):
-    """True if the log's only errors are time reversals of the d_cosim shim, each shorter than limit seconds."""
-    errors = ngspice.errors(log)
-    if not errors:
-        return False
-    for line in errors:
-        found = REVERSAL.match(line)
-        if not found or not 0 <= float(found[1]) - float(found[2]) < limit:
-            return False
-    return True
+# Short time reversals of the d_cosim shim are tolerated as in ngspice.figures_past_reversals.
+REVERSAL = ngspice.REVERSAL
+REVERSAL_LIMIT = ngspice.REVERSAL_LIMIT
+only_small_reversals = ngspice.only_small_reversals
 
 
 def run(deck, folder, name):
     """Figures and seconds of one run, keeping a run whose only errors are short time reversals of the shim."""
-    start = time.monotonic()
-    try:
-        return ngspice.figures(deck, folder, name)
-    except ngspice.RunError:
-        path = folder / f"{name}.log"
-        log = path.read_text() if path.is_file() else ""
-        if not only_small_reversals(log):
-            raise
-        count = sum(bool(REVERSAL.match(line.strip())) for line in log.split("\n"))
-        print(f"findings: {name}: kept despite {count} time reversals of the d_cosim shim, each under "
-              f"{REVERSAL_LIMIT * 1e9:g} ns", flush=True)
-        return ngspice.values(log), time.monotonic() - start
+    return ngspice.figures_past_reversals(deck, folder, name, "findings")
 
 
 def _replace(text, old, new):
