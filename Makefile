@@ -48,9 +48,25 @@ compliance: setup
 crossings: setup rtl
 	$(PYTHON) -m pomir.crossings
 
+.PHONY: tester
+tester: setup rtl
+	$(PYTHON) -m pomir.tester --corner $(CORNER) --vdh $(VDH) --temp $(TEMP) --vtg $(VTG) --rtd $(RTD)
+
+.PHONY: model
+model: setup
+	$(PYTHON) -m pomir.model fit --corner $(CORNER) --vdh $(VDH) --temp $(TEMP) --vtg $(VTG) --rtd $(RTD)
+
+.PHONY: flow
+flow: setup
+	$(PYTHON) -m pomir.flow
+
 .PHONY: wire-faults
 wire-faults: setup rtl
 	$(PYTHON) -m pomir.wire_faults --corners tt ss_cold ff_hot --vtg $(VTG) --rtd $(RTD)
+
+.PHONY: logic
+logic: setup
+	$(PYTHON) -m pomir.logic
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -67,6 +83,15 @@ layout:
 pex: setup layout
 	signoff extract signoff/pomir_mirror.toml pomir_mirror
 	$(PYTHON) -m pomir.layout pex --paths build/layout/pomir_mirror_paths.tsv --netlist build/extracted/pomir_mirror.spice
+
+.PHONY: datasheet plots
+RUN ?= build/signoff/pomir
+MIRROR_RUN ?= build/signoff/pomir_mirror
+datasheet: setup
+	$(PYTHON) -m pomir.datasheet rst --run $(RUN) --mirror-run $(MIRROR_RUN) --name "$(NAME)" --out doc/datasheet.rst
+
+plots: setup rtl
+	$(PYTHON) -m pomir.datasheet plots --corner $(CORNER) --out doc
 
 clean:
 	rm -rf build

@@ -176,3 +176,21 @@ When the pitch grew, the output unit's strap reached the track band and touched 
 own landing. The strap was then shorter than drawn, and the first version of the
 layout fault still passed LVS. The track band is now placed below the deepest strap,
 and ``make pex`` refuses straps that touch.
+
+Noise frozen by each calibration
+--------------------------------
+
+The model (``make model`` at tt and at ss, 4.75 V, -40 C, schematic blocks with the
+extracted mirror) puts the noise at the OTA's input at about 420 nV/rtHz near the
+calibration loops' crossover of 16 to 25 kHz, not the 200 nV/rtHz that the plan
+assumed. Most of it is the current noise of the coarse IA share and its mirror,
+about 375 nV/rtHz once multiplied by RA, with the OTA's own 170 nV/rtHz beside it.
+The error that M2 freezes is then about 84 uV rms, or 4.3 mOhm at 128 Ohm, and the
+total with the .noise figure comes to 4.9 mOhm at tt and 5.0 mOhm at ss, -40 C.
+The noise row itself, which is the .noise estimate, is still met at 2.3 to 2.9 mOhm.
+
+M1's frozen error does not reach VDUT. It moves IA before M2, and M2 sets IB around
+it, the same way that SA's charge is removed.
+
+Not fixed yet. Degenerating the coarse mirror, or narrowing the M2 loop toward
+10 kHz, would reduce the sampled term. It stands in ``signoff/pending``.

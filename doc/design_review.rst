@@ -61,7 +61,12 @@ Findings on the plan
      - IA split into a coarse share from VREF1 through RA' and a held trim share
        with gm times RA near 1.2. Calibration loops cross over at 17 and 24 kHz
        (loop_cal at tt).
-     - Row noise. The model's sampled-noise term is pending.
+     - Row noise (.noise, 2.60 mOhm at tt). The model (``make model`` and the
+       sign-off bench model) adds what each calibration freezes,
+       sigma^2 = S_in(f_u) pi/2 f_u: 83 uV rms at INP from M2 at tt, while M1's
+       sample is taken up by the M2 that follows. With it the total is 4.9 mOhm at
+       tt and 5.0 mOhm at ss, -40 C (model), above 4 mOhm, so
+       ``noise_sampled_term`` stays in ``signoff/pending``.
    * - 6
      - Three minimum diffusions leak 2.7 pA from CA at 105 C, which gm times RA
        of 30 turns into 1.35 mV of droop in 1 ms.
@@ -74,7 +79,11 @@ Findings on the plan
      - Blocks the production procedure
      - Source followers on the observed nodes, enabled by tmux_en, ahead of the
        gates.
-     - ``make tester`` is pending.
+     - ``make tester`` steps through M1, M2 and M3 and reads CA, the OTA output,
+       CB and the pass gate at atest, then runs a free frame with the mux off. At
+       tt (schematic) CA of 1.563 V reads 2.843 V, the other reads 2.16 to
+       2.25 V, VDUT stays within 0.38 mV of VTG in both, and the gain trim is
+       1.000242.
    * - 8
      - No current limit: a shorted force_hi draws 0.32 to 0.58 A.
      - Damages the part
@@ -100,7 +109,9 @@ Findings on the plan
      - Misleads the user's measurement
      - The sequencer raises valid in M3 only.
      - The cycle bench measures 100 us into M3 with valid high. The logic bench
-       is pending.
+       (row logic_bench) checks on every cycle that valid is high only in a
+       settled M3, never while the limit acts and never in step mode; the
+       planted fault sequencer_gap, which lets two modes overlap, is caught.
 
 Cases from the second review
 ----------------------------
@@ -175,10 +186,13 @@ mirror. Their runs are recorded in ``doc/wire_faults.rst``, ``doc/startup.rst`` 
        the limit current in metal sized for 27 mA.
      - Damages the part
      - The limit raises the flag limit at the VDDL level, project row limit_flag.
-       Force and mirror metal are sized for 90 mA. The sequencer's hiccup is not
-       built yet and stands in ``signoff/pending``.
-     - ``make wire-faults`` records peak and average dissipation. The logic bench's
-       hiccup sequence is pending.
+       Force and mirror metal are sized for 90 mA. An M3 spent in limit (the
+       flag on every cycle after its first 10) is followed by a hiccup of 63
+       frames with drive_en low and then a start frame, so a lasting short
+       draws the limit for 1 ms in every 64.
+     - ``make wire-faults`` records peak and average dissipation. The logic bench
+       drives shorts of several lengths and checks that only a whole M3 in limit
+       starts a hiccup (7 hiccup and 3 no-hiccup checks, no failure).
    * - 15
      - A source-path difference of 0.5 Ohm between mirror units breaks the 0.2 %
        row, and a capacitance-only extraction can't show it.

@@ -16,7 +16,7 @@ SystemVerilog sequencer repeats M1 and M2 every millisecond.
      out   ◄── INN ◄── RB ◄── MUX ◄─────────────┘ or VREF2 (VREF3 on INN in M1)
      ├── SA ── CA ── IA trim share on INP (coarse share from VREF1 through RA')
      └── SB ── CB ── MP1, MN5 ── IB sink on INN
- pomir_sequencer (VDDL, reset by vdh_ok) ── level shifters, forced open by pomir_supply_ok ── every switch
+ pomir_sequencer (VDDL, reset by vdh_ok, hiccup on limit) ── level shifters, forced open by pomir_supply_ok ── every switch
  source followers ── pomir_test_mux ── atest
 ```
 
@@ -53,13 +53,29 @@ schematic and extracted mirror comes from such a run. The corners are those of
 | Largest \|VDUT - VTG\| while C3 holds the drive through the first regular frame's M1 and M2 (project row frame_hold) | 3 mV | 3.79 | 3.81 | 2.86 | frame | schematic, extracted mirror |
 | The same, averaged over M1 and M2 (project row frame_hold_average) | 3 mV | 0.64 | 1.14 | 0.52 | frame | schematic, extracted mirror |
 | Largest \|VDUT - VTG\| while valid is high in the first regular frame (project row frame_drive) | 3 mV | 0.38 | 0.13 | 1.06 | frame | schematic, extracted mirror |
+| Model against transistors on IMEAS at VTG 2.5 V, 128 Ohm (model_agreement) | 0.3 % | 0.013 | | | model | model against schematic, extracted mirror |
+| \|VDUT - VTG\| from the model at VTG 1.0 and 3.5 V (project row model_range) | 3 mV | 0.094 | 0.22 | | model_range | model |
+| Droop over a 1 ms hold at 105 C from the model (project row model_droop) | 1 mV | 0.027 | 0.026 | | model_range | model |
+| Sequencer self-checking bench: failures (logic_bench) | 0 | 0 | | | sequencer | RTL |
+| Sequencer outputs unknown after reset (logic_reset) | 0 | 0 | | | sequencer | RTL |
+| Routing and DRC violations in the stock OpenROAD flow (flow_violations) | 0 | 0 | | | flow | sequencer's layout |
+| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | 0 ns | 18.22 | | | flow | sequencer's layout |
+| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | 0 ns | 0.126 | | | flow | sequencer's layout |
 
 The drawn mirror passes DRC and LVS, and its layout fault (the output unit's source
 strap without its via) is caught by LVS. The current-limit fault (the replica drawn
-twice as wide) is caught by limit_low. Before calibration the drive offset over 16
+twice as wide) is caught by limit_low. The model fault (CA drawn at 22 um by 22 um
+instead of its 100 pF) is caught by model_droop, and the logic fault (a gap left
+out, so two modes overlap) by logic_bench. Before calibration the drive offset over 16
 mismatch samples at tt (offset bench, schematic) spans 11.0 to 22.3 mV. The 2 mOhm
 stretch row for noise is missed. frame_hold is missed by a glitch of about 1 ns as
-the M2 switches close, which is described in `doc/design_failures.rst`.
+the M2 switches close, which is described in `doc/design_failures.rst`. With the
+noise that each calibration freezes, which the model adds to the .noise figure, the
+measured-resistance noise is 4.9 mOhm at tt and 5.0 mOhm at ss, -40 C (model), above
+the noise row's 4 mOhm.
+
+The datasheet, `doc/datasheet.rst`, is written as a user guide with every row's
+limit, worst value and source from a named sign-off run, and its main curves.
 
 ![The sense mirror as drawn](doc/pomir_mirror_layout.png)
 
@@ -103,9 +119,11 @@ valid rises 20 cycles into M3, and 80 cycles into the first M3 after reset.
 A replica of 1/560 of the pass device, with its drain held at the pass drain's
 voltage, limits the drive current to 60 to 90 mA. Above the limit a clamp sources
 current into the pass gate toward VDH, and the flag limit rises at the VDDL level
-from about 62 to 68 mA with force_hi at ground. The sequencer does not act on the
-flag yet, so a lasting short stays at the limit and dissipates 0.27 to 0.39 W in
-the pass device (`doc/wire_faults.rst`). 1 kOhm on chip joins force_hi to sense_hi
+from about 62 to 68 mA with force_hi at ground. A short dissipates 0.27 to 0.39 W
+in the pass device (`doc/wire_faults.rst`). When the flag is seen on every cycle of
+an M3 after its first 10, the sequencer follows that M3 with a hiccup of 63 frames
+with drive_en low and then a start frame, so a lasting short draws the limit for
+1 ms in every 64. 1 kOhm on chip joins force_hi to sense_hi
 and force_lo to sense_lo, so an open sense wire falls back to two-wire sensing.
 
 pomir_supply_ok compares 0.44 of VDH with VDDL and raises vdh_ok at 2.28 times
@@ -129,10 +147,24 @@ frame. The start-up cases and the drive from a pass gate at VDH are recorded in
 | vdh_ok | out | VDDL | High once VDH is up; holds the sequencer in reset until then |
 | limit | out | VDDL | High while the current limit acts |
 | phi1, phi2, phi3, phi12, phi23, s3, drive_en and their _n | in | VDDL | Sequencer controls in both polarities |
-| tmux_en, t0 to t3 and their _n | in | VDDL | Test mux controls |
+| mux_en, t0 to t3 and their _n | in | VDDL | Test mux controls from the sequencer |
 
-The sequencer (`rtl/pomir_sequencer.sv`) takes clk (1 MHz), rst_n and vdh_ok and
-gives the controls above and valid.
+The sequencer (`rtl/pomir_sequencer.sv`) runs at VDDL:
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | in | 1 MHz clock |
+| rst_n | in | Reset, low active; released two clocks after both rst_n and vdh_ok are high |
+| vdh_ok, limit | in | From POMIR, each through a two-flop synchroniser |
+| step_mode | in | Production test: holds M1, M2 and M3 until a step pulse |
+| step | in | One pulse moves from each held mode to the next, through its gap |
+| tmux_en, tsel[1:0] | in | Test mux on, and its selection: 0 OTA output, 1 CA, 2 CB, 3 pass gate |
+| the controls above | out | Each straight from a flop |
+| valid | out | High in a settled M3 only, never while the limit acts or in step mode |
+
+With tmux_en low, mux_en and every t are low and the followers are off. A change
+of tsel opens every gate for one cycle before the new one closes. The tester reads
+atest only in step mode's held modes, and takes IMEAS with the mux off.
 
 ## Using it
 
@@ -158,9 +190,16 @@ stops it with a message. The other targets are:
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, recorded in `doc/crossings.rst` |
 | `make layout` | Draws the sense mirror in Magic under `build/layout/` and plots it to `doc/pomir_mirror_layout.png` |
 | `make pex` | Extracts the mirror and prints its wiring capacitance and the spread of its units' source paths |
+| `make model` | Fits the model from block runs at one corner (for example `make model CORNER=ss VDH=4.75 TEMP=-40`), prints its parameters and figures, and writes them with its linearity sweep, spectra and 2000 frames under `build/model/` |
+| `make tester` | The production procedure at one corner: step mode with test-mux reads, a free frame, IMEAS against a known resistor and the gain trim; fails on a read outside its window |
+| `make logic` | The sequencer's self-checking bench and reset test in Icarus |
+| `make flow` | The sequencer through OpenROAD-flow-scripts (sky130hd, slow and fast corners) |
+| `make datasheet RUN=... MIRROR_RUN=... NAME=...` | Writes `doc/datasheet.rst` from a sign-off run's spec table and values |
+| `make plots CORNER=tt` | The datasheet's plots, from the schematic with the extracted mirror and from the model |
 
-The runs that CI does not make (findings, startup, wire faults, compliance and
-crossings) were run outside CI from the schematic, and their results are kept in `doc/`.
+The runs that CI does not make (findings, startup, wire faults, compliance,
+crossings and the tester) were run outside CI from the schematic, and their results
+are kept in `doc/`. CI's sign-off fits the model at every corner in the bench model.
 
 The project needs `signoff`, the sign-off command installed on this machine. CI
 builds everything from source (the sequencer and the mirror's layout), runs `make
@@ -184,8 +223,10 @@ machine with fewer cores takes longer.
 | `cells/` | One SPICE subcircuit a block, and the top level `pomir.spice` |
 | `layout/` | The Magic Tcl script that draws the sense mirror |
 | `rtl/` | The sequencer and its wrapper for ngspice's d_cosim |
-| `benches/` | ngspice decks, one for each bench named by the rows |
-| `pomir/` | Python behind make: runs, plots, measurements |
+| `tb/` | The sequencer's self-checking bench, its model of the analog part, and its reset test |
+| `flow/` | The sequencer's configuration, constraints and timing scripts for OpenROAD-flow-scripts |
+| `benches/` | ngspice decks, one for each bench named by the rows; `benches/model/` holds the model's block decks |
+| `pomir/` | Python behind make: runs, plots, measurements, the model (`pomir/model.py`) and the datasheet's generator |
 | `tests/` | pytest tests of the measurement code, decks of kept cases (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | Sign-off configuration, the locked rows and the pending list |
-| `doc/` | Design review, design failures, start-up, wire faults, crossings and plots |
+| `doc/` | Datasheet, design review, design failures, start-up, wire faults, crossings and plots |
