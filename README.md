@@ -208,11 +208,11 @@ and prints `signoff/pending`. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 `signoff/pending`.
 
-A whole CI run on a clean clone took 54 minutes on this machine's 8 cores, of which
-the spec check of `signoff/pomir.toml` took 2930 s and the whole run of
-`signoff/pomir_mirror.toml` 3 minutes. It ended with SIGNOFF OPEN for `pomir`,
-because the rows listed in `signoff/pending` are still open, and SIGNOFF PASS for
-`pomir_mirror`. This is longer than the 30 minutes that CI aims at, which
+A whole CI run on a clean clone of commit 8f979eb took 47 minutes on this machine's
+8 cores, of which the spec check of `signoff/pomir.toml` took 43.5 minutes and the
+whole run of `signoff/pomir_mirror.toml` 2 minutes. It ended with SIGNOFF OPEN for
+`pomir`, because the rows listed in `signoff/pending` are still open, and SIGNOFF
+PASS for `pomir_mirror`. This is longer than the 30 minutes that CI aims at, which
 `signoff/pending` records. The check spreads its simulations over the cores, so a
 machine with fewer cores takes longer.
 
