@@ -99,16 +99,16 @@ at tt, with the frame bench cut to the second M2:
 The glitch stays open. The hold row is kept as it is, and a second project row
 holds the level averaged over M1 and M2.
 
-A later run of the frame deck at tt to 1350 us, with the mode multiplexer's nodes
-saved, points at its path; no fix has been run yet. The peak of 3.79 mV comes
+A later run of a variant of the frame deck at tt to 1350 us, with the mode
+multiplexer's nodes saved, points at its path; no fix has been run yet. The peak of 3.79 mV comes
 about 0.8 ns after the VDDL edge of phi12 at the start of M2. The pass gate moves by
 30 uV and rtd_lo by 50 uV, while force_hi and sense_hi move by 3 mV, so the charge
 enters at sense_hi rather than through the pass gate. Through the 2-cycle gap from
 M1 to M2 no switch holds RA's top, and the IA sink pulls it and INP from 3.40 V to
 0 V within about 0.5 us. When phi12 closes the VREF1 switch, RA's top steps back by
 3.4 V in about 0.3 ns, and the open sense_hi switch of the same mux (50 um NMOS and
-120 um PMOS) couples that step into sense_hi. The same float happens in the gap
-from M3 to M1. The fix to run next keeps the VREF1 and VREF2 switches closed
+120 um PMOS) couples that step into sense_hi. The gap from M3 to M1 also leaves RA's
+top with no switch closed; that gap was not read from the run. The fix to run next keeps the VREF1 and VREF2 switches closed
 through the gap from M1 to M2, as phi23 already keeps INN on RB through the gap
 from M2 to M3, and holds RA's top near its level through the gap after M3.
 

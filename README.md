@@ -53,13 +53,13 @@ schematic and extracted mirror comes from such a run. The corners are those of
 | Largest \|VDUT - VTG\| while C3 holds the drive through the first regular frame's M1 and M2 (project row frame_hold) | 3 mV | 3.79 | 3.81 | 2.86 | frame | schematic, extracted mirror |
 | The same, averaged over M1 and M2 (project row frame_hold_average) | 3 mV | 0.64 | 1.14 | 0.52 | frame | schematic, extracted mirror |
 | Largest \|VDUT - VTG\| while valid is high in the first regular frame (project row frame_drive) | 3 mV | 0.38 | 0.13 | 1.06 | frame | schematic, extracted mirror |
-| Model against transistors on IMEAS at VTG 2.5 V, 128 Ohm (model_agreement) | 0.3 % | 0.013 | | | model | model against schematic, extracted mirror |
-| \|VDUT - VTG\| from the model at VTG 1.0 and 3.5 V (project row model_range) | 3 mV | 0.094 | 0.22 | | model_range | model |
-| Droop over a 1 ms hold at 105 C from the model (project row model_droop) | 1 mV | 0.027 | 0.026 | | model_range | model |
+| Model against transistors on IMEAS at VTG 2.5 V, 128 Ohm (model_agreement) | 0.3 % | 0.012 | 0.0012 | 0.039 | model | model against schematic, extracted mirror |
+| \|VDUT - VTG\| from the model at VTG 1.0 and 3.5 V (project row model_range) | 3 mV | 0.094 | 0.22 | 0.20 | model_range | model |
+| Droop over a 1 ms hold at 105 C from the model (project row model_droop) | 1 mV | 0.027 | 0.026 | 0.028 | model_range | model |
 | Sequencer self-checking bench: failures (logic_bench) | 0 | 0 | | | sequencer | RTL |
 | Sequencer outputs unknown after reset (logic_reset) | 0 | 0 | | | sequencer | RTL |
 | Routing and DRC violations in the stock OpenROAD flow (flow_violations) | 0 | 0 | | | flow | sequencer's layout |
-| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | 0 ns | 18.22 | | | flow | sequencer's layout |
+| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | 0 ns | 18.22 (judged once) | | | flow | sequencer's layout |
 | Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | 0 ns | 0.126 | | | flow | sequencer's layout |
 
 The drawn mirror passes DRC and LVS, and its layout fault (the output unit's source
@@ -71,7 +71,8 @@ mismatch samples at tt (offset bench, schematic) spans 11.0 to 22.3 mV. The 2 mO
 stretch row for noise is missed. frame_hold is missed by a glitch of about 1 ns as
 the M2 switches close, which is described in `doc/design_failures.rst`. With the
 noise that each calibration freezes, which the model adds to the .noise figure, the
-measured-resistance noise is 4.9 mOhm at tt and 5.0 mOhm at ss, -40 C (model), above
+measured-resistance noise is 4.9 mOhm at tt and 5.0 mOhm at ss, -40 C (model, from
+`make model` at those two corners outside CI), above
 the noise row's 4 mOhm.
 
 The datasheet, `doc/datasheet.rst`, is written as a user guide with every row's
