@@ -30,7 +30,9 @@ cota ota_out 0 1p
 xok vddl ok ok_n vdh_ok vdh 0 pomir_supply_ok
 xpass gate pgate force_hi s3 s3_n drive_en drive_en_n ok ok_n limit ibias vddl vdh 0 pomir_pass
 xmirror force_lo imeas ibias vdh 0 pomir_mirror
-vsg vdh gate 1.5
+* The gate ramps over 10 ms, slow enough to read as a DC sweep. A DC sweep of this
+* deck fails Newton at every point and falls back to gmin stepping, 50 times the cost.
+vsg vdh gate pwl(0 0.6 10m 2.6)
 
 * RTD with its force wires, and the IMEAS sense resistor
 rwire_force_hi force_hi rtd_hi 1
@@ -39,13 +41,13 @@ rwire_force_lo rtd_lo force_lo 1
 rsense vdh imeas 1k
 
 .control
-dc vsg 0.6 2.6 0.01
+tran 10u 10m
 let irtd = (v(force_hi) - v(rtd_hi)) / 1
 let imeas_a = (v(vdh) - v(imeas)) / 1000
 let ratio = irtd / imeas_a
-meas dc ratio_trim find ratio when irtd=19.5m
-meas dc vb_low find v(force_lo) when irtd=8m
-meas dc vb_high find v(force_lo) when irtd=27m
+meas tran ratio_trim find ratio when irtd=19.5m
+meas tran vb_low find v(force_lo) when irtd=8m
+meas tran vb_high find v(force_lo) when irtd=27m
 let inside = (irtd >= 8m) * (irtd <= 27m)
 let deviation = abs(ratio / ratio_trim - 1) * inside
 let linearity = vecmax(deviation) * 100
