@@ -95,3 +95,7 @@ plots: setup rtl
 
 clean:
 	rm -rf build
+
+.PHONY: ci-times
+ci-times: setup
+	$(PYTHON) -m pomir.ci_times build/signoff/pomir build/signoff/pomir_mirror

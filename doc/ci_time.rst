@@ -1,0 +1,105 @@
+Simulation time
+===============
+
+Almost all of CI's time goes to ngspice. The whole-circuit decks (cycle, frame,
+droop, power and the model's own cycle run) run the sequencer in d_cosim against
+every analog block, so their cost is the number of time points, times the Newton
+iterations at each, times the devices loaded at each iteration. This page records
+where that time goes and what was done about it. ``make ci-times`` prints the
+seconds of every bench of a sign-off run, and the README keeps that table for the
+last CI run.
+
+Where a cycle run spends its time
+---------------------------------
+
+The cycle deck at tt (VTG 2.5 V, 128 Ohm, extracted mirror) was run alone with
+``.options acct``, from the deck that ``signoff sim signoff/pomir.toml cycle
+--corner tt`` composes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Equations
+     - 3810 (3090 with the schematic mirror)
+   * - Time points, accepted and rejected
+     - 31,567, of which 4,464 rejected by the truncation error
+   * - Newton iterations
+     - 134,645, 4.3 a time point
+   * - Analysis time
+     - 251 s: 170 s loading the devices, 43 s factoring, 19 s solving
+   * - Share of the run in d_cosim and the bridges
+     - 0.2 % of the samples in ``perf`` (Icarus, the bridges and the digital
+       code models together)
+
+The time points were read back from a raw file of the same deck. Of the 49.6
+accepted points a clock cycle, 21 fall within 100 ns after the rising edge and 19
+within 100 ns after the falling edge, and only 9 in the rest of the cycle. Each
+corner of the clock source is a breakpoint, after which ngspice restarts with a
+tenth of the step before it and then at most doubles the step at each point, so an
+edge costs about 20 points whatever the analog part does. The number of saved
+vectors made no difference (266 s with two saved vectors against 253 s with
+fifteen). The extracted mirror's 222 devices add 720 equations and about a third
+of the time.
+
+What was tried
+--------------
+
+Each change was run beside the deck before it, at tt, in one batch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Change
+     - Before
+     - After
+     - Outcome
+   * - KLU in place of Sparse 1.3 in the transient decks (``.options klu``)
+     - 296 s
+     - 211 s
+     - Kept. Factor and solve time fall from 68 s to 33 s, and VDUT - VTG stays
+       0.383494 mV. Load time fell too in that batch (205 s to 153 s), which is
+       partly the machine's other load. KLU is not used in the .noise decks, where it fails.
+   * - A longest step of 1 us instead of the 0.1 us that ``.tran 0.1u`` sets
+     - 31,567 points
+     - 29,842 points
+     - Kept, 6 % fewer points, the same figures. The droop deck's unclocked
+       hold takes steps of up to 2 us.
+   * - Device bypass (``.options bypass=1``)
+     - 0.383 mV
+     - 0.269 mV, and 0.575 mV with KLU
+     - Dropped, because it moves the drive error and the calibration residue.
+   * - More Newton iterations a step (``itl4`` of 30 and 100)
+     - 131,258 iterations
+     - 131,258 iterations
+     - Dropped. The rejected points are rejected by the truncation error, not
+       by Newton.
+   * - The mirror bench as a 10 ms gate ramp in place of a 201-point DC sweep
+     - 84 s
+     - 3.4 s
+     - Kept. Every point of the DC sweep failed Newton and fell back to dynamic
+       gmin stepping, even with the schematic mirror, with 0.01 mV steps, with
+       300 iterations a point, and with KLU. Without ``nf`` on the mirror's
+       devices the same sweep converges, so the fault lies in how the multi-finger
+       devices load in a DC sweep, not in the circuit. The ramp is slow enough
+       to read as a DC sweep: ramps of 2, 4 and 10 ms give linearities of
+       0.0009 %, 0.0010 % and 0.0015 % at tt against 0.0019 % from the DC sweep,
+       and the 32 mismatch samples give at most 0.0702 % against 0.069 %.
+
+Run side by side at tt in one batch, the cycle run took 317 s before these changes
+and 219 s after them, with the same VDUT - VTG of 0.383494 mV. The same deck with
+the schematic mirror took 169 s.
+
+What is left
+------------
+
+A cycle run is now set by its clock edges and its device count, and neither can
+go without changing what the deck shows. The extracted mirror is the largest
+single share of devices (222 of about 720 transistors). Drawing each unit with
+fewer, longer fingers would save up to about a tenth of a run, and would need the
+mirror's layout, its source straps and its sign-off to be redone. The bench's own
+kit cells (the clock and pin buffers and the 24 inverters that drive the level
+shifters) are another 162 devices, which stay, because they are the controls'
+real drivers.
