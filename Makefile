@@ -52,6 +52,10 @@ crossings: setup rtl
 tester: setup rtl
 	$(PYTHON) -m pomir.tester --corner $(CORNER) --vdh $(VDH) --temp $(TEMP) --vtg $(VTG) --rtd $(RTD)
 
+.PHONY: calnoise
+calnoise: setup
+	$(PYTHON) -m pomir.calnoise --corner $(CORNER) --vdh $(VDH) --temp $(TEMP)
+
 .PHONY: model
 model: setup
 	$(PYTHON) -m pomir.model fit --corner $(CORNER) --vdh $(VDH) --temp $(TEMP) --vtg $(VTG) --rtd $(RTD)

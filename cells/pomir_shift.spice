@@ -4,39 +4,52 @@
 * Level-shift resistors and the coarse replica
 xra ra_top inp vss sky130_fd_pr__res_high_po w=1 l=306.8 $ 100 kOhm, wide for matching and 1/f
 xrb rb_top rb_bot vss sky130_fd_pr__res_high_po w=1 l=306.8 $ 100 kOhm, same as RA
-xrap vref1 coarse vss sky130_fd_pr__res_high_po w=1 l=306.8 $ replica of RA
+xrap vref1 coarse vss sky130_fd_pr__res_high_po w=1 l=153.4 $ RA/2 into 10 units, so the input side adds little noise
 
-* Cascode bias for the three sinks
+* Cascode bias for the IA sink
+* The sink's degeneration drop follows VREF1, so RX adds a share of VREF1 to the 5 uA in RY. The cascode source
+* then sits about 0.12 V above the drop at every VTG, and the sink fits INP's lowest M3 level at ff, 105 C.
 xmbp vcn ibias vdh vdh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA copy of ibias
-xmbn1 vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Vgs plus about 0.25 V for the cascodes, large for 1/f
+xmbn1 vcn vcn vcs vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ density of the cascode
+xrx vref1 vcs vss sky130_fd_pr__res_high_po w=1 l=1300 $ 424 kOhm, RY/RX near RCO/RA
+xry vcs vss vss sky130_fd_pr__res_high_po w=1 l=73.6 $ 24 kOhm
 
-* Coarse share of IA, 4:5 from the replica so that the trim share stays positive
-xmcd1 coarse coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ unit, moderate inversion at 7 uA, large for 1/f
-xmcd2 coarse coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xmcd3 coarse coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xmcd4 coarse coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xmcd5 coarse coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xmco1 coarse_c coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ four output units
-xmco2 coarse_c coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xmco3 coarse_c coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xmco4 coarse_c coarse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xmcc inp vcn coarse_c vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode, same density as the units
+* IA sink: the replica's current, 4:10, plus the trim share folded into its input
+* Degeneration sets the sink's white noise near 4kT/RCO, well below the shot noise of a bare mirror.
+xmcd1 coarse coarse coarse_sd vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ unit, weak inversion at 2 to 10 uA
+xmcd2 coarse coarse coarse_sd vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xmcd3 coarse coarse coarse_sd vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xmcd4 coarse coarse coarse_sd vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xmcd5 coarse coarse coarse_sd vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xmcd6 coarse coarse coarse_sd vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xmcd7 coarse coarse coarse_sd vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xmcd8 coarse coarse coarse_sd vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xmcd9 coarse coarse coarse_sd vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xmcd10 coarse coarse coarse_sd vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xrcd coarse_sd vss vss sky130_fd_pr__res_high_po w=1 l=7.4 $ 2.4 kOhm, 4/10 of RCO, same drop
+xmco1 coarse_c coarse coarse_so vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ four output units
+xmco2 coarse_c coarse coarse_so vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xmco3 coarse_c coarse coarse_so vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xmco4 coarse_c coarse coarse_so vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xrco coarse_so vss vss sky130_fd_pr__res_high_po w=1 l=18.4 $ 6 kOhm, 0.25 V at VTG 3.5 V, leaves 0.3 V for main device and cascode
+xmcc inp vcn coarse_c vss sky130_fd_pr__nfet_g5v0d10v5 w=640 l=1 ad=185.6 as=185.6 pd=1280.6 ps=1280.6 $ cascode, weak inversion for a small saturation voltage
 
-* Held trim share of IA
-* CA sets a degenerated V-to-I stage, so gm times RA stays between 1 and 2 over the trim range.
-xmt trim_p ca trim_s vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ V-to-I, 1 to 11 uA, large for 1/f
-xrt trim_s vss vss sky130_fd_pr__res_high_po w=1 l=152.8 $ 50 kOhm degeneration caps gm at 20 uS
-xmtp1 trim_p trim_p vdh vdh sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1:1 PMOS fold
-xmtp2 trim_n trim_p vdh vdh sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmtd trim_n trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ same unit as the coarse mirror
-xmto trim_c trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xmtc inp vcn trim_c vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
+* Held trim share of IA, folded into the replica's diode
+* The fold reaches INP at 4/10, so RT is 16.4 kOhm to keep gm times RA between 1 and 2.
+xmt trim_p ca trim_s vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ V-to-I, up to 25 uA, large for 1/f
+xrt trim_s vss vss sky130_fd_pr__res_high_po w=1 l=50.3 $ 16.4 kOhm
+xmtp1 trim_p trim_p trim_ps1 vdh sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1:1 PMOS fold
+xrtp1 vdh trim_ps1 vss sky130_fd_pr__res_high_po w=1 l=92.0 $ 30 kOhm, room to spare below VDH
+xmtp2 coarse trim_p trim_ps2 vdh sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrtp2 vdh trim_ps2 vss sky130_fd_pr__res_high_po w=1 l=92.0
 
 * IB sink through MP1 and MN5
+* No cascode, because INN falls to about 0.5 V in M3 at ff, 105 C, VTG 1.0 V.
 xmp1 ib_d cb vdh vdh sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ MP1, gm/Id near 10 at 2 uA, large for 1/f
-xmn5 ib_d ib_d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ MN5
-xmbo ib_c ib_d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:1 copy
-xmbc rb_bot vcn ib_c vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+xmn5 ib_d ib_d ib_sd vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ MN5, wide for a small saturation voltage
+xrn5 ib_sd vss vss sky130_fd_pr__res_high_po w=1 l=306.8 $ 100 kOhm, 0.2 V at every corner, since IB scales with 1/RB
+xmbo rb_bot ib_d ib_so vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 1:1 copy
+xrbo ib_so vss vss sky130_fd_pr__res_high_po w=1 l=306.8
 
 * Hold switches with half-size dummies
 xmsa out sa_hv ca vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ SA, small charge

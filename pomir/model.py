@@ -329,6 +329,47 @@ def resistance_noise(p, vtg, rtd):
     return rtd * math.hypot(drive / vtg, mirror), drive, mirror
 
 
+def difference_gain(frequency, delays):
+    """Mean over delays of |1 - exp(-j 2 pi f delay)|^2, the power gain of a reading less a calibration delay earlier."""
+    frequency, delays = np.asarray(frequency, float), np.asarray(delays, float)
+    if frequency.ndim != 1 or delays.ndim != 1 or not len(frequency) or not len(delays):
+        raise ModelError("need one row of frequencies and one of delays")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(delays)) or np.any(delays < 0):
+        raise ModelError("frequencies and delays must be finite, and delays not negative")
+    return np.mean(4 * np.sin(np.pi * np.outer(frequency, delays)) ** 2, axis=1)
+
+
+def flicker_cancelled(frequency, density_v2, white_v2, delays):
+    """The in-band 1/f noise above the white floor, in V rms, and the share of its power that calibration takes out.
+
+    A reading a delay after M2 carries n(t) - n(t - delay) of every source that M2 also saw, so the slow part cancels.
+    """
+    frequency, density = np.asarray(frequency, float), np.asarray(density_v2, float)
+    if frequency.shape != density.shape or len(frequency) < 2 or not np.all(np.isfinite(density)) or white_v2 < 0:
+        raise ModelError("the spectrum and its white floor can't be used")
+    inside = (frequency >= BAND[0] * 0.999) & (frequency <= BAND[1] * 1.001)
+    if inside.sum() < 2:
+        raise ModelError("the spectrum does not cover the measurement band")
+    frequency, flicker = frequency[inside], np.clip(density[inside] - white_v2, 0, None)
+    power = np.trapezoid(flicker, frequency)
+    if power <= 0:
+        return 0.0, 0.0
+    left = np.trapezoid(flicker * difference_gain(frequency, delays), frequency)
+    return math.sqrt(power), 1 - left / power
+
+
+def read_delays(count=200):
+    """Delays from the end of M2 to the readings while valid is high: a 2-cycle gap, then cycles 20 to 794 of M3."""
+    return np.linspace(22e-6, 796e-6, count)
+
+
+def calibration_flicker(p):
+    """What each frame's M2 takes out of the 1/f noise that .noise counts at the drive's input in M3 (model)."""
+    density = input_noise(p, "M3")
+    white = float(np.interp(unity_gain_hz(p, "M2"), p["noise_hz"], density))
+    return flicker_cancelled(p["noise_hz"], density, white, read_delays())
+
+
 def sampled_resistance_noise(p, vtg, rtd):
     """The frozen error of the last calibration, new in every frame, so white up to 500 Hz and inside the band.
 
@@ -344,6 +385,7 @@ def figures(p, conditions, held_s=0.1e-3):
     v_dut, terms = vdut(p, vtg, rtd, vdd, held_s)
     r_noise, drive_noise, mirror_noise = resistance_noise(p, vtg, rtd)
     r_sampled = sampled_resistance_noise(p, vtg, rtd)
+    flicker_rms, flicker_share = calibration_flicker(p)
     worst = 0.0
     for vtg_point in RANGE_VTG:
         for rtd_point in RANGE_RTD:
@@ -365,6 +407,8 @@ def figures(p, conditions, held_s=0.1e-3):
         "r_noise_mohm": r_noise * 1e3,
         "r_noise_sampled_mohm": r_sampled * 1e3,
         "r_noise_total_mohm": math.hypot(r_noise, r_sampled) * 1e3,
+        "flicker_inband_uv": flicker_rms * 1e6,
+        "flicker_cancelled_pct": flicker_share * 100,
         "droop_1ms_hot_mv": abs(droop_error(p, 1e-3, hot=True)) * 1e3,
         "range_error_mv": worst * 1e3,
         "linearity_pct": linearity(p, rtd) * 100,
@@ -465,6 +509,13 @@ def print_model(p, found, source):
         print(f"  {name:22s} {value:.6g}")
 
 
+def print_noise(found):
+    """The noise total as a figure line, and the 1/f share that calibration removes, which is the model's own."""
+    print(f"model: calibration takes out {found['flicker_cancelled_pct']:.1f} % of the {found['flicker_inband_uv']:.3g} uV rms "
+          f"of in-band 1/f noise that .noise counts at the drive's input in M3 (model)")
+    print(f"noise_total_mohm = {found['r_noise_total_mohm']:.5g}")
+
+
 def bench(range_only):
     """The command bench: fit at signoff's corner, print the model's figures, and compare IMEAS with the whole circuit."""
     header_text, netlist, folder = signoff_inputs()
@@ -477,6 +528,7 @@ def bench(range_only):
         print(f"range_error_mv = {found['range_error_mv']:.5g}")
         print(f"droop_1ms_hot_mv = {found['droop_1ms_hot_mv']:.5g}")
         return
+    print_noise(found)
 
     # Run the whole circuit through calibration into M3 at the model's own operating point
     print("model: whole circuit through the start frame into M3", flush=True)
@@ -517,6 +569,7 @@ def local(arguments):
     if arguments.corner == "tt" and parameters["vdd"] == 5.0 and temp == 27:
         save(BUILD / "model" / "tt" / "model.json", arguments.corner, conditions, source, p, found)
     print_model(p, found, f"model, {source}")
+    print_noise(found)
     records(p, conditions, folder, source)
     print(f"model: parameters and figures in {folder / 'model.json'}; linearity, spectra and frames "
           f"(all from the model) in {folder}")

@@ -152,3 +152,46 @@ def test_load_refuses_missing_garbled_and_incomplete_files(tmp_path):
     path.write_text(json.dumps({"parameters": parameters(), "conditions": {"vdd": 5.0}}))
     with pytest.raises(model.ModelError, match="condition"):
         model.load(path)
+
+
+def test_difference_gain_of_one_delay():
+    # A reading a quarter period after calibration leaves 4 sin^2(pi/4) = 2 of a tone's power
+    assert model.difference_gain([1e3], [0.25e-3])[0] == pytest.approx(2.0, rel=1e-9)
+    assert model.difference_gain([1e3], [1e-3])[0] == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(model.ModelError):
+        model.difference_gain([1e3], [-1e-3])
+    with pytest.raises(model.ModelError):
+        model.difference_gain([float("nan")], [1e-3])
+
+
+def test_flicker_cancelled_against_a_closed_form():
+    # A flat excess A over 1 Hz to 1 kHz, read 0.25 ms after calibration, keeps
+    # A (2 * 999 - (sin(pi/2) - sin(pi/2000)) / (pi * 0.25e-3)) of its A * 999 of power.
+    frequency = np.linspace(1.0, 1e3, 20001)
+    excess = 1e-14
+    left = 2 * 999 - (1 - math.sin(math.pi / 2000)) / (math.pi * 0.25e-3)
+    rms, share = model.flicker_cancelled(frequency, np.full_like(frequency, excess + 3e-15), 3e-15, [0.25e-3])
+    assert rms == pytest.approx(math.sqrt(excess * 999), rel=1e-6)
+    assert share == pytest.approx(1 - left / 999, rel=1e-4)
+    assert 0.27 < share < 0.28
+
+
+def test_flicker_cancelled_removes_slow_noise_and_ignores_the_white_floor():
+    frequency = np.logspace(0, 3, 61)
+    rms, share = model.flicker_cancelled(frequency, 1e-12 / frequency + 1e-15, 1e-15, model.read_delays())
+    assert rms == pytest.approx(math.sqrt(1e-12 * math.log(1e3)), rel=0.02)
+    assert 0.3 < share < 0.9
+    assert model.flicker_cancelled(frequency, np.full(61, 1e-15), 1e-15, [1e-4]) == (0.0, 0.0)
+    with pytest.raises(model.ModelError):
+        model.flicker_cancelled(frequency, np.full(60, 1e-15), 1e-15, [1e-4])
+    with pytest.raises(model.ModelError):
+        model.flicker_cancelled(frequency, np.full(61, float("nan")), 1e-15, [1e-4])
+    with pytest.raises(model.ModelError):
+        model.flicker_cancelled([1e4, 1e5], [1e-14, 1e-14], 0.0, [1e-4])
+
+
+def test_calibration_flicker_uses_the_m3_spectrum():
+    p = parameters(noise_hz=[1.0, 10.0, 100.0, 1e3, 1e4, 1e5, 1e6], ota_noise_v2=[1e-11, 1e-12, 1e-13, 1e-14, 1e-15, 1e-15, 1e-15],
+                   inp_noise_a2=[0.0] * 7, inn_noise_a2=[0.0] * 7)
+    rms, share = model.calibration_flicker(p)
+    assert rms > 0 and 0 < share < 1

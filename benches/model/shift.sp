@@ -4,6 +4,9 @@ POMIR model: level-shift currents, their resistors, hold leakage and noise
 vvdh vdh 0 {vdd}
 iibias ibias 0 10u
 ribias ibias 0 10meg
+* The OTA's reference diode, which sets the sinks' cascode bias
+xref1 ibias ibias vdh vdh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref2 ibias ibias vdh vdh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vvref1 vref1 0 {0.9 + vtg}
 
 * Hold switches open from VDDL-level controls, shifters enabled
