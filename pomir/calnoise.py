@@ -1,6 +1,5 @@
 """Transistor check of the frozen calibration noise, sigma^2 = S_in * (pi/2) * f_u, over repeated M2 calibrations."""
 
-import argparse
 import math
 import sys
 
