@@ -1,5 +1,5 @@
 * POMIR under test, test access from the sequencer
 
 xdut vdh vss vddl force_hi sense_hi force_lo sense_lo imeas vref1 vref2 vref3 ibias atest vdh_ok limit
-+ phi1 phi1_n phi2 phi2_n phi3 phi3_n phi12 phi12_n phi23 phi23_n s3 s3_n drive_en drive_en_n
++ phi1 phi1_n phi2 phi2_n phi3 phi3_n phi12 phi12_n phi23 phi23_n ref3 ref3_n s3 s3_n drive_en drive_en_n
 + mux_en mux_en_n t0 t0_n t1 t1_n t2 t2_n t3 t3_n pomir

@@ -8,12 +8,12 @@ POMIR limit_loop: current-limit loop phase margin, broken at the clamp output
 
 * POMIR with the clamp's output split from the pass gate
 .subckt pomir_limit_open vdh vss vddl force_hi sense_hi force_lo sense_lo imeas vref1 vref2 vref3 ibias atest vdh_ok limit
-+ phi1 phi1_n phi2 phi2_n phi3 phi3_n phi12 phi12_n phi23 phi23_n s3 s3_n drive_en drive_en_n
++ phi1 phi1_n phi2 phi2_n phi3 phi3_n phi12 phi12_n phi23 phi23_n ref3 ref3_n s3 s3_n drive_en drive_en_n
 + tmux_en tmux_en_n t0 t0_n t1 t1_n t2 t2_n t3 t3_n clamp pgate
 xok vddl ok ok_n vdh_ok vdh vss pomir_supply_ok
 xota inp inn out ibias vdh vss pomir_ota
 xshift vref1 ra_top inp rb_top rb_bot out ca cb phi1 phi1_n phi2 phi2_n ibias ok ok_n vdh vss pomir_shift
-xmux vref1 vref2 vref3 sense_hi sense_lo ra_top rb_top rb_bot inn phi12 phi12_n phi3 phi3_n phi1 phi1_n phi23 phi23_n ok ok_n vdh vss pomir_mode_mux
+xmux vref1 vref2 vref3 sense_hi sense_lo ra_top rb_top rb_bot inn phi12 phi12_n phi3 phi3_n ref3 ref3_n phi23 phi23_n ok ok_n vdh vss pomir_mode_mux
 xdevice out pgate drain force_hi s3 s3_n drive_en drive_en_n ok ok_n vdh vss pomir_pass_device
 xlimit pgate drain clamp limit ibias vddl vdh vss pomir_pass_limit
 xmirror force_lo imeas ibias vdh vss pomir_mirror
@@ -23,7 +23,7 @@ xtest out ca cb pgate atest tmux_en tmux_en_n t0 t0_n t1 t1_n t2 t2_n t3 t3_n ib
 .ends
 
 xdut vdh vss vddl force_hi sense_hi force_lo sense_lo imeas vref1 vref2 vref3 ibias atest vdh_ok limit
-+ phi1 phi1_n phi2 phi2_n phi3 phi3_n phi12 phi12_n phi23 phi23_n s3 s3_n drive_en drive_en_n
++ phi1 phi1_n phi2 phi2_n phi3 phi3_n phi12 phi12_n phi23 phi23_n ref3 ref3_n s3 s3_n drive_en drive_en_n
 + vss_l vddl vss_l vddl vss_l vddl vss_l vddl vss_l vddl clamp pgate pomir_limit_open
 vinj pgate clamp dc 0 ac 0
 iinj 0 clamp dc 0 ac 0

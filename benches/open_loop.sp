@@ -1,12 +1,12 @@
 * POMIR with the OTA output brought out for loop breaking
 
 .subckt pomir_open vdh vss vddl force_hi sense_hi force_lo sense_lo imeas vref1 vref2 vref3 ibias atest vdh_ok limit
-+ phi1 phi1_n phi2 phi2_n phi3 phi3_n phi12 phi12_n phi23 phi23_n s3 s3_n drive_en drive_en_n
++ phi1 phi1_n phi2 phi2_n phi3 phi3_n phi12 phi12_n phi23 phi23_n ref3 ref3_n s3 s3_n drive_en drive_en_n
 + tmux_en tmux_en_n t0 t0_n t1 t1_n t2 t2_n t3 t3_n out_ota out
 xok vddl ok ok_n vdh_ok vdh vss pomir_supply_ok
 xota inp inn out_ota ibias vdh vss pomir_ota
 xshift vref1 ra_top inp rb_top rb_bot out ca cb phi1 phi1_n phi2 phi2_n ibias ok ok_n vdh vss pomir_shift
-xmux vref1 vref2 vref3 sense_hi sense_lo ra_top rb_top rb_bot inn phi12 phi12_n phi3 phi3_n phi1 phi1_n phi23 phi23_n ok ok_n vdh vss pomir_mode_mux
+xmux vref1 vref2 vref3 sense_hi sense_lo ra_top rb_top rb_bot inn phi12 phi12_n phi3 phi3_n ref3 ref3_n phi23 phi23_n ok ok_n vdh vss pomir_mode_mux
 xpass out pgate force_hi s3 s3_n drive_en drive_en_n ok ok_n limit ibias vddl vdh vss pomir_pass
 xmirror force_lo imeas ibias vdh vss pomir_mirror
 xsense_hi force_hi sense_hi vss sky130_fd_pr__res_high_po w=1 l=3

@@ -40,12 +40,12 @@ abridge_in [clk_buf rst_buf vdh_ok_buf limit_buf step_mode_buf step_buf tmux_en_
 * One threshold, so an edge never passes through an unknown state that Verilog would count as a second edge
 .model logic_in adc_bridge in_low={0.5 * vddl} in_high={0.5 * vddl}
 asequencer [clk_d rst_d vdh_ok_d limit_d step_mode_d step_d tmux_en_d tsel1_d tsel0_d]
-+ [phi1_d phi1_n_d phi2_d phi2_n_d phi3_d phi3_n_d phi12_d phi12_n_d phi23_d phi23_n_d s3_d s3_n_d drive_en_d drive_en_n_d valid_d
++ [phi1_d phi1_n_d phi2_d phi2_n_d phi3_d phi3_n_d phi12_d phi12_n_d phi23_d phi23_n_d ref3_d ref3_n_d s3_d s3_n_d drive_en_d drive_en_n_d valid_d
 + mux_en_d mux_en_n_d t0_d t0_n_d t1_d t1_n_d t2_d t2_n_d t3_d t3_n_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pomir_sequencer.vvp"]
-abridge_out [phi1_d phi1_n_d phi2_d phi2_n_d phi3_d phi3_n_d phi12_d phi12_n_d phi23_d phi23_n_d s3_d s3_n_d drive_en_d drive_en_n_d valid_d
+abridge_out [phi1_d phi1_n_d phi2_d phi2_n_d phi3_d phi3_n_d phi12_d phi12_n_d phi23_d phi23_n_d ref3_d ref3_n_d s3_d s3_n_d drive_en_d drive_en_n_d valid_d
 + mux_en_d mux_en_n_d t0_d t0_n_d t1_d t1_n_d t2_d t2_n_d t3_d t3_n_d]
-+ [phi1_a phi1_n_a phi2_a phi2_n_a phi3_a phi3_n_a phi12_a phi12_n_a phi23_a phi23_n_a s3_a s3_n_a drive_en_a drive_en_n_a valid_a
++ [phi1_a phi1_n_a phi2_a phi2_n_a phi3_a phi3_n_a phi12_a phi12_n_a phi23_a phi23_n_a ref3_a ref3_n_a s3_a s3_n_a drive_en_a drive_en_n_a valid_a
 + mux_en_a mux_en_n_a t0_a t0_n_a t1_a t1_n_a t2_a t2_n_a t3_a t3_n_a] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vddl} t_rise=1n t_fall=1n
 
@@ -74,5 +74,7 @@ xinv21 t2_a vss_l vss_l vddl vddl t2_n sky130_fd_sc_hd__inv_2
 xinv22 t2_n_a vss_l vss_l vddl vddl t2 sky130_fd_sc_hd__inv_2
 xinv23 t3_a vss_l vss_l vddl vddl t3_n sky130_fd_sc_hd__inv_2
 xinv24 t3_n_a vss_l vss_l vddl vddl t3 sky130_fd_sc_hd__inv_2
+xinv25 ref3_a vss_l vss_l vddl vddl ref3_n sky130_fd_sc_hd__inv_2
+xinv26 ref3_n_a vss_l vss_l vddl vddl ref3 sky130_fd_sc_hd__inv_2
 xvalid valid_a vss_l vss_l vddl vddl valid sky130_fd_sc_hd__buf_2
 cvalid valid 0 50f

@@ -19,6 +19,8 @@ vphi12 phi12_a 0 {mode < 3 ? vddl : 0}
 vphi12n phi12_n_a 0 {mode < 3 ? 0 : vddl}
 vphi23 phi23_a 0 {mode > 1 ? vddl : 0}
 vphi23n phi23_n_a 0 {mode > 1 ? 0 : vddl}
+vsel3 ref3_a 0 {mode == 1 ? vddl : 0}
+vsel3n ref3_n_a 0 {mode == 1 ? 0 : vddl}
 vs3 s3_a 0 {mode == 3 ? vddl : 0}
 vs3n s3_n_a 0 {mode == 3 ? 0 : vddl}
 xinv1 phi1_a vss_l vss_l vddl vddl phi1_n sky130_fd_sc_hd__inv_2
@@ -35,3 +37,5 @@ xinv11 s3_a vss_l vss_l vddl vddl s3_n sky130_fd_sc_hd__inv_2
 xinv12 s3_n_a vss_l vss_l vddl vddl s3 sky130_fd_sc_hd__inv_2
 xinv13 vss_l vss_l vss_l vddl vddl drive_en sky130_fd_sc_hd__inv_2
 xinv14 vddl vss_l vss_l vddl vddl drive_en_n sky130_fd_sc_hd__inv_2
+xinv15 ref3_a vss_l vss_l vddl vddl ref3_n sky130_fd_sc_hd__inv_2
+xinv16 ref3_n_a vss_l vss_l vddl vddl ref3 sky130_fd_sc_hd__inv_2

@@ -1,17 +1,17 @@
 * POMIR mode multiplexers
-.subckt pomir_mode_mux vref1 vref2 vref3 sense_hi sense_lo ra_top rb_top rb_bot inn phi12 phi12_n phi3 phi3_n phi1 phi1_n phi23 phi23_n ok ok_n vdh vss
+.subckt pomir_mode_mux vref1 vref2 vref3 sense_hi sense_lo ra_top rb_top rb_bot inn phi12 phi12_n phi3 phi3_n ref3 ref3_n phi23 phi23_n ok ok_n vdh vss
 
 * control shifters
 xshift12 phi12 phi12_n ok ok_n close12 close12_n vdh vss pomir_level_shifter
 xshift3 phi3 phi3_n ok ok_n close3 close3_n vdh vss pomir_level_shifter
-xshift1 phi1 phi1_n ok ok_n close1 close1_n vdh vss pomir_level_shifter
+xshift_ref3 ref3 ref3_n ok ok_n close_ref3 close_ref3_n vdh vss pomir_level_shifter
 xshift23 phi23 phi23_n ok ok_n close23 close23_n vdh vss pomir_level_shifter
 cwire12 close12 vss 20f $ wire estimate
 cwire12_n close12_n vss 20f $ wire estimate
 cwire3 close3 vss 20f $ wire estimate
 cwire3_n close3_n vss 20f $ wire estimate
-cwire1 close1 vss 20f $ wire estimate
-cwire1_n close1_n vss 20f $ wire estimate
+cwire_ref3 close_ref3 vss 20f $ wire estimate
+cwire_ref3_n close_ref3_n vss 20f $ wire estimate
 cwire23 close23 vss 20f $ wire estimate
 cwire23_n close23_n vss 20f $ wire estimate
 
@@ -29,8 +29,8 @@ xrb3_n rb_top close3 sense_lo vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=0.5 ad=10.
 xrb3_p rb_top close3_n sense_lo vdh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the vref2 gate
 
 * MUX1, inn
-xinn1_n inn close1 vref3 vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ Ron below 100 Ohm up to 0.9 V
-xinn1_p inn close1_n vref3 vdh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nearly off below 0.9 V, kept small
+xinn_ref3_n inn close_ref3 vref3 vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ Ron below 100 Ohm up to 0.9 V
+xinn_ref3_p inn close_ref3_n vref3 vdh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nearly off below 0.9 V, kept small
 xinn23_n inn close23 rb_bot vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ same as the vref3 gate
 xinn23_p inn close23_n rb_bot vdh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the vref3 gate
 

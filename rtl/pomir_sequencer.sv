@@ -29,6 +29,8 @@ module pomir_sequencer #(
     output logic       phi12_n,
     output logic       phi23,
     output logic       phi23_n,
+    output logic       ref3,
+    output logic       ref3_n,
     output logic       s3,
     output logic       s3_n,
     output logic       drive_en,
@@ -84,6 +86,11 @@ module pomir_sequencer #(
     logic [1:0] tsel_seen;
     logic [1:0] tsel_last;
     logic selected;
+    logic gap_last;
+    logic on_references;
+    logic on_sense;
+    logic on_vref3;
+    logic on_rb;
 
     // Reset synchroniser
     // A low rst_n or vdh_ok resets at once; the release waits two clocks, so
@@ -201,14 +208,27 @@ module pomir_sequencer #(
     // the two bits never reaches the mux.
     assign selected = tmux_en_seen && tsel_seen == tsel_last;
 
+    // Mode multiplexer settings
+    // No node floats: an open RA top lets the IA sink pull INP toward ground,
+    // and the step back couples into sense_hi. The resistor tops still move
+    // at the edges where S3 closes and opens, because the sense switches kick
+    // sense_hi by 30 to 40 mV for a few ns and must not do so while C3 holds
+    // the drive. INN moves in the last cycle of the gap after M3, a cycle after
+    // S3 opened. Reset leaves every node open, while IDLE and the hiccup keep
+    // them on the references.
+    assign gap_last      = remaining == 16'd1;
+    assign on_sense      = mode == DRIVE_ON;
+    assign on_references = !on_sense;
+    assign on_vref3      = mode == CAL_A || mode == GAP_A || (mode == GAP_C && gap_last) || mode == HICCUP || mode == IDLE;
+    assign on_rb         = !on_vref3;
+
     // Register the controls so that every output comes straight from a flop.
     // S3 also closes in the first M2, so that C3 leaves the start frame at the
     // M2 output level, which MP1 holds near the pass gate's working voltage.
-    // INN stays on RB through the gap from M2 to M3, where it would otherwise float.
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
-            {phi1, phi2, phi3, phi12, phi23, s3, drive_en, valid} <= '0;
-            {phi1_n, phi2_n, phi3_n, phi12_n, phi23_n, s3_n, drive_en_n} <= '1;
+            {phi1, phi2, phi3, phi12, phi23, ref3, s3, drive_en, valid} <= '0;
+            {phi1_n, phi2_n, phi3_n, phi12_n, phi23_n, ref3_n, s3_n, drive_en_n} <= '1;
             {mux_en, t0, t1, t2, t3} <= '0;
             {mux_en_n, t0_n, t1_n, t2_n, t3_n} <= '1;
         end else begin
@@ -216,12 +236,14 @@ module pomir_sequencer #(
             phi1_n     <= mode != CAL_A;
             phi2       <= mode == CAL_B;
             phi2_n     <= mode != CAL_B;
-            phi3       <= mode == DRIVE_ON;
-            phi3_n     <= mode != DRIVE_ON;
-            phi12      <= mode == CAL_A || mode == CAL_B;
-            phi12_n    <= !(mode == CAL_A || mode == CAL_B);
-            phi23      <= mode == CAL_B || mode == GAP_B || mode == DRIVE_ON;
-            phi23_n    <= !(mode == CAL_B || mode == GAP_B || mode == DRIVE_ON);
+            phi3       <= on_sense;
+            phi3_n     <= !on_sense;
+            phi12      <= on_references;
+            phi12_n    <= !on_references;
+            phi23      <= on_rb;
+            phi23_n    <= !on_rb;
+            ref3       <= on_vref3;
+            ref3_n     <= !on_vref3;
             s3         <= mode == DRIVE_ON || (first_frame && mode == CAL_B);
             s3_n       <= !(mode == DRIVE_ON || (first_frame && mode == CAL_B));
             drive_en   <= mode != HICCUP;

@@ -5,7 +5,7 @@ module pomir_sequencer_reset_tb;
 
     localparam int TRIALS = 12;
     localparam int RUN_CYCLES = 3000;
-    localparam int OUTPUTS = 25;
+    localparam int OUTPUTS = 27;
 
     logic clk;
     logic rst_n;
@@ -17,7 +17,7 @@ module pomir_sequencer_reset_tb;
     logic [1:0] tsel;
 
     logic phi1, phi1_n, phi2, phi2_n, phi3, phi3_n;
-    logic phi12, phi12_n, phi23, phi23_n, s3, s3_n, drive_en, drive_en_n, valid;
+    logic phi12, phi12_n, phi23, phi23_n, ref3, ref3_n, s3, s3_n, drive_en, drive_en_n, valid;
     logic mux_en, mux_en_n, t0, t0_n, t1, t1_n, t2, t2_n, t3, t3_n;
 
     pomir_sequencer dut (.*);
@@ -28,7 +28,7 @@ module pomir_sequencer_reset_tb;
 
     function automatic logic [OUTPUTS-1:0] outputs();
         return {phi1, phi1_n, phi2, phi2_n, phi3, phi3_n, phi12, phi12_n, phi23, phi23_n,
-                s3, s3_n, drive_en, drive_en_n, valid, mux_en, mux_en_n,
+                ref3, ref3_n, s3, s3_n, drive_en, drive_en_n, valid, mux_en, mux_en_n,
                 t0, t0_n, t1, t1_n, t2, t2_n, t3, t3_n};
     endfunction
 

@@ -28,7 +28,7 @@ module pomir_sequencer_tb;
     localparam int COMPLEMENT     = 1;
     localparam int OVERLAP        = 2;
     localparam int SWITCH_S3      = 3;
-    localparam int PHI12_PHI23    = 4;
+    localparam int MUX_TIMING     = 4;
     localparam int START_LENGTH   = 5;
     localparam int REGULAR_LENGTH = 6;
     localparam int GAP_LENGTH     = 7;
@@ -47,7 +47,8 @@ module pomir_sequencer_tb;
     localparam int RESET_VDH      = 20;
     localparam int RESET_RST      = 21;
     localparam int RESTART        = 22;
-    localparam int GROUPS         = 23;
+    localparam int MUX_NODES      = 23;
+    localparam int GROUPS         = 24;
 
     typedef enum int {OPEN, M1, M2, M3, MIXED} phase_t;
     typedef enum int {NONE, MAY, MUST} expect_t;
@@ -63,7 +64,7 @@ module pomir_sequencer_tb;
     logic limit;
 
     logic phi1, phi1_n, phi2, phi2_n, phi3, phi3_n;
-    logic phi12, phi12_n, phi23, phi23_n, s3, s3_n, drive_en, drive_en_n, valid;
+    logic phi12, phi12_n, phi23, phi23_n, ref3, ref3_n, s3, s3_n, drive_en, drive_en_n, valid;
     logic mux_en, mux_en_n, t0, t0_n, t1, t1_n, t2, t2_n, t3, t3_n;
 
     pomir_sequencer dut (.*);
@@ -84,9 +85,9 @@ module pomir_sequencer_tb;
         case (group)
             KNOWN:          return "outputs known";
             COMPLEMENT:     return "complements";
-            OVERLAP:        return "phi1, phi2, phi3 apart";
+            OVERLAP:        return "SA, SB and S3 apart";
             SWITCH_S3:      return "S3 with its modes";
-            PHI12_PHI23:    return "phi12 and phi23";
+            MUX_TIMING:     return "multiplexer timing";
             START_LENGTH:   return "start frame lengths";
             REGULAR_LENGTH: return "regular frame lengths";
             GAP_LENGTH:     return "gaps";
@@ -105,6 +106,7 @@ module pomir_sequencer_tb;
             RESET_VDH:      return "vdh_ok reset";
             RESET_RST:      return "rst_n reset";
             RESTART:        return "start after reset";
+            MUX_NODES:      return "one switch on each node";
             default:        return "unknown group";
         endcase
     endfunction
@@ -165,14 +167,16 @@ module pomir_sequencer_tb;
     logic mux_last_en = 1'b0;
     logic [1:0] mux_last_sel = 2'd0;
 
+    // Take the mode from the hold switches
+    // M3 is S3 closed outside M2, because the start frame's M2 closes S3 too.
     function automatic phase_t phase_of();
-        if (phi1 + phi2 + phi3 > 1)
+        if (phi1 && (phi2 || s3))
             return MIXED;
         if (phi1)
             return M1;
         if (phi2)
             return M2;
-        if (phi3)
+        if (s3)
             return M3;
         return OPEN;
     endfunction
@@ -187,14 +191,14 @@ module pomir_sequencer_tb;
         endcase
     endfunction
 
-    function automatic logic [24:0] outputs();
+    function automatic logic [26:0] outputs();
         return {phi1, phi1_n, phi2, phi2_n, phi3, phi3_n, phi12, phi12_n, phi23, phi23_n,
-                s3, s3_n, drive_en, drive_en_n, valid, mux_en, mux_en_n,
+                ref3, ref3_n, s3, s3_n, drive_en, drive_en_n, valid, mux_en, mux_en_n,
                 t0, t0_n, t1, t1_n, t2, t2_n, t3, t3_n};
     endfunction
 
     function automatic bit reset_outputs();
-        return outputs() === 25'b0101010101010100101010101;
+        return outputs() === 27'b010101010101010100101010101;
     endfunction
 
     // Judge a finished run of one phase
@@ -299,7 +303,7 @@ module pomir_sequencer_tb;
         // Outputs and their complements
         expect_that(KNOWN, (^outputs()) !== 1'bx, $sformatf("outputs %b hold X or Z", outputs()));
         expect_that(COMPLEMENT, phi1 != phi1_n && phi2 != phi2_n && phi3 != phi3_n && phi12 != phi12_n
-                    && phi23 != phi23_n && s3 != s3_n && drive_en != drive_en_n && mux_en != mux_en_n
+                    && phi23 != phi23_n && ref3 != ref3_n && s3 != s3_n && drive_en != drive_en_n && mux_en != mux_en_n
                     && t0 != t0_n && t1 != t1_n && t2 != t2_n && t3 != t3_n,
                     $sformatf("a control equals its complement: %b", outputs()));
 
@@ -312,13 +316,11 @@ module pomir_sequencer_tb;
         end
 
         now = phase_of();
-        expect_that(OVERLAP, now != MIXED, $sformatf("phi1 %b, phi2 %b, phi3 %b together", phi1, phi2, phi3));
+        expect_that(OVERLAP, now != MIXED, $sformatf("phi1 %b, phi2 %b, s3 %b together", phi1, phi2, s3));
 
         // S3 against the modes
         if (s3)
-            expect_that(SWITCH_S3, phi3 || (phi2 && start_frame), "S3 closed outside M3 and the start frame's M2");
-        if (phi3)
-            expect_that(SWITCH_S3, s3, "M3 without S3");
+            expect_that(SWITCH_S3, (phi3 && !phi2) || (phi2 && start_frame), "S3 closed outside M3 and the start frame's M2");
         if (phi2)
             expect_that(SWITCH_S3, s3 == start_frame, $sformatf("S3 %b in M2 with the start frame %b", s3, start_frame));
 
@@ -351,10 +353,7 @@ module pomir_sequencer_tb;
             first_low = -1;
         end
 
-        // phi12 and phi23 against the modes
-        expect_that(PHI12_PHI23, phi12 == (phi1 || phi2), $sformatf("phi12 %b with phi1 %b, phi2 %b", phi12, phi1, phi2));
-        expect_that(PHI12_PHI23, phi23 == (phi2 || phi3 || (now == OPEN && last_active == M2 && drive_en)),
-                    $sformatf("phi23 %b in the %s after %s", phi23, phase_name(now), phase_name(last_active)));
+        check_multiplexers(now);
 
         // Judge the run so far
         if (step_mode)
@@ -372,6 +371,35 @@ module pomir_sequencer_tb;
         check_drive(now);
         check_mux();
         run_length++;
+    endtask
+
+    // One switch closed on each multiplexer node
+    // The resistor tops move with S3 and INN in the gap's last cycle. A hiccup and
+    // the cycle before a start frame keep every node on its reference.
+    task automatic check_multiplexers(phase_t now);
+        bit sense;
+        bit vref3;
+        bit gap_last;
+        expect_that(MUX_NODES, phi12 + phi3 == 1, $sformatf("RA and RB tops with phi12 %b, phi3 %b", phi12, phi3));
+        expect_that(MUX_NODES, ref3 + phi23 == 1, $sformatf("INN with ref3 %b, phi23 %b", ref3, phi23));
+
+        gap_last = run_length >= GAP - 1;
+        case (now)
+            M1:      {sense, vref3} = 2'b01;
+            M2:      {sense, vref3} = 2'b00;
+            M3:      {sense, vref3} = 2'b10;
+            OPEN: begin
+                case (last_active)
+                    M2:      {sense, vref3} = 2'b00;
+                    M3:      {sense, vref3} = {1'b0, gap_last};
+                    default: {sense, vref3} = 2'b01;
+                endcase
+            end
+            default: return;
+        endcase
+        expect_that(MUX_TIMING, phi3 == sense && phi12 == !sense && ref3 == vref3 && phi23 == !vref3,
+                    $sformatf("phi12 %b, phi3 %b, ref3 %b, phi23 %b in cycle %0d of the %s after %s",
+                              phi12, phi3, ref3, phi23, run_length + 1, phase_name(now), phase_name(last_active)));
     endtask
 
     // valid only in a settled M3, away from the limit and step mode
