@@ -209,12 +209,12 @@ module pomir_sequencer #(
     assign selected = tmux_en_seen && tsel_seen == tsel_last;
 
     // Mode multiplexer settings
-    // No node floats: an open RA top lets the IA sink pull INP toward ground,
-    // and the step back couples into sense_hi. The resistor tops still move
-    // at the edges where S3 closes and opens, because the sense switches kick
-    // sense_hi by 30 to 40 mV for a few ns and must not do so while C3 holds
-    // the drive. INN moves in the last cycle of the gap after M3, a cycle after
-    // S3 opened. Reset leaves every node open, while IDLE and the hiccup keep
+    // No node floats, because an open RA top lets the IA sink pull INP toward
+    // ground and the step back couples into sense_hi. The resistor tops move
+    // at the edges where S3 closes and opens rather than inside a gap, because
+    // the sense switches kick sense_hi by 30 to 40 mV for a few ns, which the
+    // drive held on C3 must not see. INN moves in the last cycle of the gap
+    // after M3. Reset leaves every node open, while IDLE and the hiccup keep
     // them on the references.
     assign gap_last      = remaining == 16'd1;
     assign on_sense      = mode == DRIVE_ON;
