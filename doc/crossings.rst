@@ -44,31 +44,31 @@ Of the 60 judged figures, 0 missed their rows.
    * - slow_cold_high
      - mirror
      - linearity_pct
-     - 0.000882
+     - 0.0005838
      - at most 0.2
      - pass
    * - slow_cold_high
      - loop_cal
      - pm_a_deg
-     - 88.35
+     - 87.49
      - at least 45
      - pass
    * - slow_cold_high
      - loop_cal
      - pm_b_deg
-     - 87.9
+     - 86.62
      - at least 45
      - pass
    * - slow_cold_high
      - loop_drive
      - pm_deg
-     - 76.93
+     - 73.75
      - at least 55
      - pass
    * - slow_cold_high
      - noise
      - r_noise_mohm
-     - 2.915
+     - 2.152
      - at most 4
      - pass
    * - slow_cold_high
@@ -92,13 +92,13 @@ Of the 60 judged figures, 0 missed their rows.
    * - slow_cold_high
      - cycle
      - vdut_error_mv
-     - 0.0961
+     - 0.5835
      - at most 3
      - pass
    * - slow_cold_high
      - cycle
      - vdut_valid_error_mv
-     - 0.0966
+     - 0.584
      - at most 3
      - pass
    * - fast_hot_low
@@ -110,31 +110,31 @@ Of the 60 judged figures, 0 missed their rows.
    * - fast_hot_low
      - mirror
      - linearity_pct
-     - 0.004295
+     - 0.003993
      - at most 0.2
      - pass
    * - fast_hot_low
      - loop_cal
      - pm_a_deg
-     - 87.35
+     - 87.02
      - at least 45
      - pass
    * - fast_hot_low
      - loop_cal
      - pm_b_deg
-     - 87.31
+     - 86.11
      - at least 45
      - pass
    * - fast_hot_low
      - loop_drive
      - pm_deg
-     - 71.7
+     - 68.38
      - at least 55
      - pass
    * - fast_hot_low
      - noise
      - r_noise_mohm
-     - 2.327
+     - 1.839
      - at most 4
      - pass
    * - fast_hot_low
@@ -158,13 +158,13 @@ Of the 60 judged figures, 0 missed their rows.
    * - fast_hot_low
      - cycle
      - vdut_error_mv
-     - 1.149
+     - 1.377
      - at most 3
      - pass
    * - fast_hot_low
      - cycle
      - vdut_valid_error_mv
-     - 1.149
+     - 1.376
      - at most 3
      - pass
    * - ff_slow_passives
@@ -176,31 +176,31 @@ Of the 60 judged figures, 0 missed their rows.
    * - ff_slow_passives
      - mirror
      - linearity_pct
-     - 0.001956
+     - 0.001591
      - at most 0.2
      - pass
    * - ff_slow_passives
      - loop_cal
      - pm_a_deg
-     - 88.17
+     - 87.55
      - at least 45
      - pass
    * - ff_slow_passives
      - loop_cal
      - pm_b_deg
-     - 87.88
+     - 86.67
      - at least 45
      - pass
    * - ff_slow_passives
      - loop_drive
      - pm_deg
-     - 77.25
+     - 74.4
      - at least 55
      - pass
    * - ff_slow_passives
      - noise
      - r_noise_mohm
-     - 2.688
+     - 1.991
      - at most 4
      - pass
    * - ff_slow_passives
@@ -224,13 +224,13 @@ Of the 60 judged figures, 0 missed their rows.
    * - ff_slow_passives
      - cycle
      - vdut_error_mv
-     - 0.4056
+     - 0.5463
      - at most 3
      - pass
    * - ff_slow_passives
      - cycle
      - vdut_valid_error_mv
-     - 0.4054
+     - 0.5461
      - at most 3
      - pass
    * - ss_fast_passives
@@ -242,31 +242,31 @@ Of the 60 judged figures, 0 missed their rows.
    * - ss_fast_passives
      - mirror
      - linearity_pct
-     - 0.001697
+     - 0.001289
      - at most 0.2
      - pass
    * - ss_fast_passives
      - loop_cal
      - pm_a_deg
-     - 87.54
+     - 86.79
      - at least 45
      - pass
    * - ss_fast_passives
      - loop_cal
      - pm_b_deg
-     - 87.35
+     - 86.1
      - at least 45
      - pass
    * - ss_fast_passives
      - loop_drive
      - pm_deg
-     - 71.32
+     - 67.86
      - at least 55
      - pass
    * - ss_fast_passives
      - noise
      - r_noise_mohm
-     - 2.501
+     - 1.888
      - at most 4
      - pass
    * - ss_fast_passives
@@ -290,13 +290,13 @@ Of the 60 judged figures, 0 missed their rows.
    * - ss_fast_passives
      - cycle
      - vdut_error_mv
-     - 0.3178
+     - 0.6744
      - at most 3
      - pass
    * - ss_fast_passives
      - cycle
      - vdut_valid_error_mv
-     - 0.3181
+     - 0.6747
      - at most 3
      - pass
    * - sf
@@ -308,31 +308,31 @@ Of the 60 judged figures, 0 missed their rows.
    * - sf
      - mirror
      - linearity_pct
-     - 0.002189
+     - 0.001869
      - at most 0.2
      - pass
    * - sf
      - loop_cal
      - pm_a_deg
-     - 87.84
+     - 87.23
      - at least 45
      - pass
    * - sf
      - loop_cal
      - pm_b_deg
-     - 87.64
+     - 86.44
      - at least 45
      - pass
    * - sf
      - loop_drive
      - pm_deg
-     - 74.44
+     - 71.39
      - at least 55
      - pass
    * - sf
      - noise
      - r_noise_mohm
-     - 2.573
+     - 1.93
      - at most 4
      - pass
    * - sf
@@ -356,13 +356,13 @@ Of the 60 judged figures, 0 missed their rows.
    * - sf
      - cycle
      - vdut_error_mv
-     - 0.5818
+     - 0.7157
      - at most 3
      - pass
    * - sf
      - cycle
      - vdut_valid_error_mv
-     - 0.5816
+     - 0.7156
      - at most 3
      - pass
    * - fs
@@ -374,31 +374,31 @@ Of the 60 judged figures, 0 missed their rows.
    * - fs
      - mirror
      - linearity_pct
-     - 0.001567
+     - 0.001225
      - at most 0.2
      - pass
    * - fs
      - loop_cal
      - pm_a_deg
-     - 87.99
+     - 87.12
      - at least 45
      - pass
    * - fs
      - loop_cal
      - pm_b_deg
-     - 87.63
+     - 86.34
      - at least 45
      - pass
    * - fs
      - loop_drive
      - pm_deg
-     - 74.55
+     - 71.23
      - at least 55
      - pass
    * - fs
      - noise
      - r_noise_mohm
-     - 2.673
+     - 1.932
      - at most 4
      - pass
    * - fs
@@ -422,12 +422,12 @@ Of the 60 judged figures, 0 missed their rows.
    * - fs
      - cycle
      - vdut_error_mv
-     - 0.06201
+     - 0.5123
      - at most 3
      - pass
    * - fs
      - cycle
      - vdut_valid_error_mv
-     - 0.06229
+     - 0.5126
      - at most 3
      - pass

@@ -106,11 +106,18 @@ leaves it two clocks after both are high. It then runs a start frame with M1 of
 | Mode | Cycles | Closed | Pass gate |
 |---|---|---|---|
 | M1 | 100 (150 in the start frame) | RA top to VREF1, RB top to VREF2, INN to VREF3, SA | held on C3 |
-| gap | 2 | none | held on C3 |
+| gap | 2 | RA top to VREF1, RB top to VREF2, INN to VREF3 | held on C3 |
 | M2 | 100 (250 in the start frame) | RA top to VREF1, RB top to VREF2, INN to RB, SB | held on C3 (driven by the OTA in the start frame) |
-| gap | 2 | INN to RB | held on C3 |
+| gap | 2 | RA top to VREF1, RB top to VREF2, INN to RB | held on C3 |
 | M3 | 794 | RA top to sense_hi, RB top to sense_lo, INN to RB, S3 | driven by the OTA |
-| gap | 2 | none | held on C3 |
+| gap | 2 | RA top to VREF1, RB top to VREF2, INN to RB in the first cycle and to VREF3 in the second | held on C3 |
+
+No multiplexer node is left open in a gap, because an open RA top lets the IA sink
+pull INP toward ground. The resistor tops move between the references and the sense
+wires at the edges where S3 closes and opens, since the sense switches kick
+sense_hi by 30 to 40 mV for a few nanoseconds as they switch, which a drive held on
+C3 would keep. INN has its own VREF3 control (ref3), apart from SA's phi1. In reset
+every switch is open, and through the hiccup the nodes stay on the references.
 
 IMEAS equals VTG/(32 R) only in M3, so you must sample it only while valid is high.
 valid rises 20 cycles into M3, and 80 cycles into the first M3 after reset.
@@ -147,7 +154,7 @@ frame. The start-up cases and the drive from a pass gate at VDH are recorded in
 | atest | out | | Test mux output |
 | vdh_ok | out | VDDL | High once VDH is up; holds the sequencer in reset until then |
 | limit | out | VDDL | High while the current limit acts |
-| phi1, phi2, phi3, phi12, phi23, s3, drive_en and their _n | in | VDDL | Sequencer controls in both polarities |
+| phi1, phi2, phi3, phi12, phi23, ref3, s3, drive_en and their _n | in | VDDL | Sequencer controls in both polarities |
 | mux_en, t0 to t3 and their _n | in | VDDL | Test mux controls from the sequencer |
 
 The sequencer (`rtl/pomir_sequencer.sv`) runs at VDDL:
