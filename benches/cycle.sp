@@ -14,8 +14,7 @@ vclk clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
 
 .save v(rtd_hi) v(rtd_lo) v(imeas) v(vdh) v(valid) v(xdut.inp) v(xdut.inn) v(xdut.out) v(xdut.pgate) v(xdut.ca) v(xdut.cb) v(phi1) v(phi2) v(phi3) @m.xdut.xpass.xlimit.xclamp.msky130_fd_pr__pfet_g5v0d10v5[id]
 .options klu
-* Steps longer than 0.1 us are left to the truncation error, between the clock's edges.
-.tran 0.1u 546u 0 1u
+.tran 0.1u 546u
 
 * Calibration input and residue, the change of INP - INN over the last 10 us of M1 and M2
 .meas tran inp_a0 find v(xdut.inp) at=181u

@@ -15,8 +15,7 @@ vclk clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u 460)
 
 .save v(rtd_hi) v(rtd_lo) v(phi3) v(xdut.ca) v(xdut.cb)
 .options klu
-* Steps longer than 0.2 us are left to the truncation error, chiefly in the unclocked hold.
-.tran 0.2u 1546u 0 2u
+.tran 0.2u 1546u
 
 .meas tran phi3_level find v(phi3) at=546u
 .meas tran hi_start find v(rtd_hi) at=546u

@@ -17,8 +17,7 @@ bdrive_error drive_error 0 v='abs(v(rtd_hi) - v(rtd_lo) - vtg) * 1000'
 
 .save v(drive_error) v(valid)
 .options klu
-* Steps longer than 0.1 us are left to the truncation error, between the clock's edges.
-.tran 0.1u 1560u 0 1u
+.tran 0.1u 1560u
 
 * C3 alone holds the drive from the end of the first M3 to the start of the second
 .meas tran frame_hold_mv max v(drive_error) from=1240u to=1445u

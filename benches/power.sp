@@ -14,8 +14,7 @@ vclk clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
 
 .save v(power_vdh) v(power_vddl) v(power_rtd) v(power_paths) v(valid)
 .options klu
-* Steps longer than 0.1 us are left to the truncation error, between the clock's edges.
-.tran 0.1u 646u 0 1u
+.tran 0.1u 646u
 
 * Power into each supply, the RTD and the two measured paths
 bpower_vdh power_vdh 0 v='-v(vdh) * i(vvdh)'

@@ -65,8 +65,11 @@ Each change was run beside the deck before it, at tt, in one batch.
    * - A longest step of 1 us instead of the 0.1 us that ``.tran 0.1u`` sets
      - 31,567 points
      - 29,842 points
-     - Kept, 6 % fewer points, the same figures. The droop deck's unclocked
-       hold takes steps of up to 2 us.
+     - Dropped. It saved 6 % of the points with the same figures at tt, but in
+       the CI run the frame deck at ss_cold then took a step that ngspice
+       rejected after Icarus had run past it, and the d_cosim shim stopped the
+       run with five time reversals of up to 0.9 ns at 1240.5 us. The same deck
+       with KLU alone, and with neither change, ran without one.
    * - Device bypass (``.options bypass=1``)
      - 0.383 mV
      - 0.269 mV, and 0.575 mV with KLU
@@ -89,8 +92,10 @@ Each change was run beside the deck before it, at tt, in one batch.
        and the 32 mismatch samples give at most 0.0702 % against 0.069 %.
 
 Run side by side at tt in one batch, the cycle run took 317 s before these changes
-and 219 s after them, with the same VDUT - VTG of 0.383494 mV. The same deck with
-the schematic mirror took 169 s.
+and 219 s with KLU and the longer step, with the same VDUT - VTG of 0.383494 mV.
+The same deck with the schematic mirror took 169 s. With the longer step dropped, a
+frame run at ss_cold took 568 s with KLU, against 691 s with the longer step alone,
+run side by side.
 
 What is left
 ------------

@@ -261,3 +261,14 @@ frame_drive         0.375  0.135    1.06
 ==================  =====  =======  ======
 
 The CI run's figures with both changes are in the README.
+
+Time reversal in the d_cosim shim
+---------------------------------
+
+A longest step of 1 us in the whole-circuit decks saved 6 % of their time points.
+In the CI run the frame deck at ss_cold then stopped with five errors of the form
+"time reversal in Icarus Shim VPI", up to 0.9 ns at 1240.5 us, where M3 ends and
+S3 and the multiplexers switch. ngspice had rejected a step after Icarus had run
+past its clock edge, and the shim can't go back. The same deck ran clean with KLU
+alone and with neither change, but again stopped with the longer step alone, so
+the decks keep the 0.1 us step that ``.tran 0.1u`` sets.

@@ -231,3 +231,66 @@ mirror. Their runs are recorded in ``doc/wire_faults.rst``, ``doc/startup.rst`` 
        the schematic, run one after the other. A whole CI run on a clean clone took
        54 minutes, so the 30-minute aim is still missed and stands in
        ``signoff/pending``.
+
+Findings on the plan's additions
+--------------------------------
+
+With the specification built, the plan gained a noise budget that counts each
+calibration's frozen error, a timing of the mode multiplexers through the gaps and
+a plan for CI's time. One reviewer, with no part in them, read these additions
+without simulating. A fifth row records where the built timing departs from the
+plan's gap table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - Slowing the calibration loops in the held shares or the hold capacitors
+       also slows the start frame, whose M2 at ss, -40 C already needs 204 of its
+       250 cycles.
+     - Misses function and accuracy at ss_cold
+     - The loops were not slowed. The frozen share was cut by degenerating the
+       sinks instead, and the M2 loop still crosses over at 25 kHz, so the start
+       frame is as fast as before.
+     - Rows function and accuracy_range at ss_cold. The cycle bench prints each
+       phase's residue (cal_b_residue_mv of 0.0013 mV at ss_cold before the CI
+       run). The README gives the CI run's figures.
+   * - 22
+     - Degenerated sinks checked at 0.7 V only. In M3 INP sits near 0.57 V at
+       ff, 105 C, VTG 3.5 V on 160 Ohm, where the sink leaves saturation.
+     - Misses accuracy at ff_hot and high VTG
+     - The IA sink's degeneration, main device and cascode are sized at that
+       level, with the cascode biased from a share of VREF1 so that it follows the
+       sink's drop. The IB sink has no cascode. VREF3 stays at 0.7 V.
+     - Row accuracy_range at ff_hot. The cycle bench at ff_hot, VTG 3.5 V on
+       160 Ohm gave 2.70 mV with INP at 0.60 V and 7 MOhm of sink output
+       resistance. ``make compliance`` after the change holds 3.56 V or more at
+       every R at ss, 4.75 V, -40 C, and ``make crossings`` missed 0 of 66
+       figures (``doc/crossings.rst``), both from the schematic.
+   * - 23
+     - Fewer extracted fingers can't bring CI to 30 minutes, because a cycle run
+       can't lose its power-up, start frame or read point.
+     - Misses CI's 30-minute aim
+     - A cycle run was measured part by part (``doc/ci_time.rst``). KLU and a
+       longer quiet step cut it from 317 s to 219 s with the same figures, and
+       the mirror bench's DC sweep, which fell back to gmin stepping at every
+       point, became a slow gate ramp, 24 times cheaper.
+     - The CI log's time and its per-bench table (``make ci-times``), kept in the
+       README. The aim of 30 minutes on this machine is recorded in
+       ``signoff/pending`` while it is missed.
+   * - gaps
+     - Built as the plan's gap table has it, with the resistor tops moving in the
+       last cycle of the gaps before and after M3, the sense switches kick
+       sense_hi by 30 to 40 mV while C3 holds the drive.
+     - Misses frame_hold (40.1 mV at tt)
+     - Every multiplexer node keeps one switch closed through every gap, with a
+       control of its own (ref3) for INN's VREF3 switch, and the resistor tops move
+       at the edges where S3 closes and opens.
+     - Project row frame_hold at every corner. The logic bench checks on every
+       cycle that RA's top, RB's top and INN each have exactly one switch closed.

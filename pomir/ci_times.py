@@ -10,21 +10,21 @@ class TimesError(Exception):
 
 
 def bench_of(run, root):
-    """The bench a run folder belongs to, with the fault or configuration it ran under."""
-    parts = [part for part in run.relative_to(root).parts[:-1] if part != "spec"]
+    """The bench a run folder belongs to, with the fault it ran under."""
+    parts = [part for part in run.relative_to(root).parts[:-1] if part not in ("spec", "run")]
     if not parts:
         raise TimesError(f"{run} lies directly in {root}, so its bench can't be told")
     return "/".join(parts)
 
 
-def run_seconds(run):
+def run_seconds(command):
     """From the command line signoff writes at a run's start to the last line of its log."""
-    command, log = run / "run.log.cmd", run / "run.log"
+    log = command.with_suffix("")
     if not log.is_file():
-        raise TimesError(f"{run} has a command line but no run.log, so it never ran or was removed")
+        raise TimesError(f"{command.parent} has a command line but no {log.name}, so it never ran or was removed")
     seconds = log.stat().st_mtime - command.stat().st_mtime
     if seconds < 0:
-        raise TimesError(f"{run}: run.log is older than its command line")
+        raise TimesError(f"{command.parent}: {log.name} is older than its command line")
     return seconds
 
 
@@ -35,14 +35,16 @@ def collect(roots):
         root = Path(root)
         if not root.is_dir():
             raise TimesError(f"no sign-off run folder {root}")
-        commands = sorted(root.rglob("run.log.cmd"))
+        # Only the benches' own runs count; a fault's outer log spans the runs inside it.
+        commands = sorted(path for pattern in ("run.log.cmd", "command.log.cmd") for path in root.rglob(pattern)
+                          if "spec" in path.relative_to(root).parts)
         if not commands:
-            raise TimesError(f"{root} holds no run.log.cmd, so no simulation of it can be timed")
+            raise TimesError(f"{root} holds no bench run with a command line, so no simulation of it can be timed")
         for command in commands:
             name = bench_of(command.parent, root)
             if len(roots) > 1:
                 name = f"{root.name}: {name}"
-            benches.setdefault(name, []).append(run_seconds(command.parent))
+            benches.setdefault(name, []).append(run_seconds(command))
     return benches
 
 

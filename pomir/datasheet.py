@@ -592,9 +592,10 @@ def render(entries, verdicts, corners, name, command, folder, corner, pending):
         "written as not run, with its reason.",
         "",
         spec_table(entries),
-        "The measured-resistance noise rows are estimates from .noise in M3. Each calibration also freezes the "
-        "noise that its loop was tracking, which .noise can't see. The noise plot below adds the model's "
-        "estimate of that sampled term.",
+        "The measured-resistance noise rows noise and noise_stretch are estimates from .noise in M3. Each "
+        "calibration also freezes the noise that its loop was tracking, which .noise can't see. The rows "
+        "noise_total and noise_total_stretch hold the model's sum of the two, which is what a reading of R "
+        "carries, and the noise plot below adds the model's estimate of that sampled term.",
         "",
         "Plots",
         "-----",

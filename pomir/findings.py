@@ -125,7 +125,7 @@ def case_deck(name, corner, temp, parameters, folder, seed=None):
         return ngspice.compose(f"../tests/cases/{name}", corner, temp, parameters, seed=seed, folder=folder)
     words, stop, after, quiet = CASES[name]
     deck = ngspice.compose("cycle", corner, temp, parameters, seed=seed, folder=folder)
-    deck = _replace(variant(deck, name), ".tran 0.1u 546u 0 1u", f".tran 0.1u {stop} 0 1u")
+    deck = _replace(variant(deck, name), ".tran 0.1u 546u", f".tran 0.1u {stop}")
     checks = CHECKS.replace("{stop}", stop).replace("{quiet}", quiet)
     if after is not None:
         checks += FRAME.replace("{after}", after)

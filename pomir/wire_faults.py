@@ -75,7 +75,7 @@ def variant(deck, fault):
         raise FaultError(f"unknown fault {fault!r}: choose from {', '.join(FAULTS)}")
     deck = re.sub(r"(?m)^\.meas.*$\n?", "", deck)
     deck = re.sub(r"(?m)^\.save .*$", f".save {SAVED}", deck)
-    deck = _replace(deck, ".tran 0.1u 546u 0 1u", f".tran 0.1u {_us(STOP)} 0 1u")
+    deck = _replace(deck, ".tran 0.1u 546u", f".tran 0.1u {_us(STOP)}")
 
     # Place the fault on the board
     meter = "vmeter_short short_end 0 0"

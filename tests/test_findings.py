@@ -12,7 +12,7 @@ vvref3 vref3_src 0 pwl(0 0 10u 0.7)
 iibias ibias 0 pwl(0 0 10u 10u)
 vrst rst_src 0 pwl(0 0 38u 0 38.002u {vddl})
 .meas tran vdut_error_mv param='1'
-.tran 0.1u 546u 0 1u
+.tran 0.1u 546u
 """
 
 GOOD = {"m1_cycles": 150.0, "m2_cycles": 250.0, "vdut_error_mv": 0.4, "vdut_valid_error_mv": 0.4, "irtd_end_ma": 19.5}

@@ -200,13 +200,15 @@ stops it with a message. The other targets are:
 | `make pex` | Extracts the mirror and prints its wiring capacitance and the spread of its units' source paths |
 | `make model` | Fits the model from block runs at one corner (for example `make model CORNER=ss VDH=4.75 TEMP=-40`), prints its parameters and figures, and writes them with its linearity sweep, spectra and 2000 frames under `build/model/` |
 | `make tester` | The production procedure at one corner: step mode with test-mux reads, a free frame, IMEAS against a known resistor and the gain trim; fails on a read outside its window |
+| `make calnoise` | The transistor check of the frozen calibration noise at one corner: 128 M2 calibrations with a seeded noise source in series with INP, against sigma^2 = S_in (pi/2) f_u, recorded in `doc/calibration_noise.rst` |
+| `make ci-times` | The seconds of every bench of the last `signoff run` under `build/signoff/`, as the table below |
 | `make logic` | The sequencer's self-checking bench and reset test in Icarus |
 | `make flow` | The sequencer through OpenROAD-flow-scripts (sky130hd, slow and fast corners) |
 | `make datasheet RUN=... MIRROR_RUN=... NAME=...` | Writes `doc/datasheet.rst` from a sign-off run's spec table and values |
 | `make plots CORNER=tt` | The datasheet's plots, from the schematic with the extracted mirror and from the model |
 
 The runs that CI does not make (findings, startup, wire faults, compliance,
-crossings and the tester) were run outside CI from the schematic, and their results
+crossings, calnoise and the tester) were run outside CI from the schematic, and their results
 are kept in `doc/`. CI's sign-off fits the model at every corner in the bench model.
 
 The project needs `signoff`, the sign-off command installed on this machine. CI
