@@ -39,6 +39,7 @@ schematic and extracted mirror comes from such a run. The corners are those of
 | \|VDUT - VTG\| as valid rises (project row valid_settled) | 3 mV | 0.38 | 0.14 | 1.07 | cycle | schematic, extracted mirror |
 | VDUT droop over a 1 ms hold at 105 C | 1 mV | 0.019 | 0.015 | 0.024 | droop | schematic, extracted mirror |
 | Measured-resistance noise, 1 Hz to 1 kHz, estimate from .noise | 4 mOhm | 2.60 | 2.91 | 2.33 | noise | schematic, extracted mirror |
+| Measured-resistance noise with the share that each calibration freezes (project row noise_total) | 4 mOhm | | | | model | model, from the schematic's blocks |
 | Mirror linearity after a one-point trim at 19.5 mA | 0.2 % | 0.0019 | 0.0009 | 0.0044 | mirror | extracted mirror |
 | Mirror linearity over 32 mismatch samples | 0.2 % | 0.069 | | | mirror | extracted mirror |
 | Mirror linearity, the mirror alone (pomir_mirror configuration) | 0.2 % | 0.0020 | 0.0010 | 0.0048 | mirror | extracted mirror |
@@ -68,12 +69,15 @@ twice as wide) is caught by limit_low. The model fault (CA drawn at 22 um by 22 
 instead of its 100 pF) is caught by model_droop, and the logic fault (a gap left
 out, so two modes overlap) by logic_bench. Before calibration the drive offset over 16
 mismatch samples at tt (offset bench, schematic) spans 11.0 to 22.3 mV. The 2 mOhm
-stretch row for noise is missed. frame_hold is missed by a glitch of about 1 ns as
-the M2 switches close, which is described in `doc/design_failures.rst`. With the
-noise that each calibration freezes, which the model adds to the .noise figure, the
-measured-resistance noise is 4.9 mOhm at tt and 5.0 mOhm at ss, -40 C (model, from
-`make model` at those two corners outside CI), above
-the noise row's 4 mOhm.
+stretch rows for noise, from .noise and with the frozen share, are missed.
+
+The level-shift sinks are degenerated, so the noise that each M2 freezes is 48 to
+52 uV at the input, and the model's total with the .noise figure is within the
+noise row's 4 mOhm at every corner (noise_total). The cut in the frozen variance,
+2.36 to 2.61 times, misses the aim of 2.5 times at tt and ff_hot, which
+`signoff/pending` records. `make calnoise` checks the formula for the frozen error
+on transistors, and `doc/calibration_noise.rst` gives its results. The multiplexer
+nodes no longer float in the gaps, so frame_hold is met at every corner.
 
 The datasheet, `doc/datasheet.rst`, is written as a user guide with every row's
 limit, worst value and source from a named sign-off run, and its main curves.
