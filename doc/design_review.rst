@@ -255,12 +255,15 @@ plan's gap table.
        also slows the start frame, whose M2 at ss, -40 C already needs 204 of its
        250 cycles.
      - Misses function and accuracy at ss_cold
-     - The loops were not slowed. The frozen share was cut by degenerating the
-       sinks instead, and the M2 loop still crosses over at 25 kHz, so the start
-       frame is as fast as before.
-     - Rows function and accuracy_range at ss_cold. The cycle bench prints each
-       phase's residue (cal_b_residue_mv of 0.0013 mV at ss_cold before the CI
-       run). The README gives the CI run's figures.
+     - The sinks were degenerated, and the M2 loop was slowed by a fifth in every
+       frame, start frame included, by 10 kOhm under MP1's source, which touches
+       no hold node and also cuts MP1's noise. 20 kOhm, which slowed it by a
+       third, was not kept because the start frame's margin became too thin.
+     - Rows function and accuracy_range at ss_cold. ``make sim CORNER=ss VDH=4.75
+       TEMP=-40`` (schematic mirror) before and after: the start frame's M2 came
+       within 0.1 mV of its end value 202 cycles into its 250 before, 222 with
+       10 kOhm and 236 with 20 kOhm, and cal_b_residue_mv was 0.0016, 0.016 and
+       0.066 mV. The README gives the CI run's figures.
    * - 22
      - Degenerated sinks checked at 0.7 V only. In M3 INP sits near 0.57 V at
        ff, 105 C, VTG 3.5 V on 160 Ohm, where the sink leaves saturation.
