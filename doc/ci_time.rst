@@ -97,6 +97,53 @@ The same deck with the schematic mirror took 169 s. With the longer step dropped
 frame run at ss_cold took 568 s with KLU, against 691 s with the longer step alone,
 run side by side.
 
+Whole CI runs
+-------------
+
+Each row is one ``.ci/run`` on a clean clone with an empty HOME, on 8 cores. The
+sum is that of every run's own analysis time, as ``make ci-times`` reads it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Machine
+     - Whole run
+     - Spec check of ``signoff/pomir.toml``
+     - Sum of the runs
+     - Outcome
+   * - 08545e2 (KLU, the longer quiet step, the mirror ramp)
+     - the earlier one
+     - 38 minutes
+     - 29 minutes
+     - 11,523 s
+     - SIGNOFF FAIL for pomir: the frame run at ss_cold stopped on time reversals
+       in the d_cosim shim, so its four rows had no value
+   * - ada89e4 (the longer quiet step dropped)
+     - this one, with other runs of up to three threads beside it for its first hour
+     - 100 minutes
+     - 85 minutes and 8 of faults
+     - 35,054 s
+     - SIGNOFF PASS for both configurations
+   * - 528971a (MP1 degenerated)
+     - this one, with nothing else running
+     - 107 minutes
+     - 89 minutes and 10 of faults
+     - 35,687 s
+     - SIGNOFF PASS for both configurations
+
+The same decks ran about three times slower on this machine: cycle runs took 689 s
+on average against 222 s, and the frame runs 1633 s against 608 s. On this machine
+a CI run comes within 13 minutes of the 120 that CI allows. The frame runs, each
+about 10 minutes of analysis on the earlier machine and 27 minutes here,
+start only after every cycle run, so they also set the end of the spec check.
+
+Against the aim: KLU cut a whole-circuit run by about 1.4 times in the side-by-side
+runs above, and the mirror bench by 24 times. With the bench counts of CI, that
+cuts the sum of the runs by about 1.5 times against the decks before (estimated
+from those ratios, not from a side-by-side whole CI run), well short of the three
+times aimed at. ``ci_time`` stays in ``signoff/pending``.
+
 What is left
 ------------
 

@@ -265,6 +265,16 @@ frame_drive         0.375  0.135    1.06
 
 The CI run's figures with both changes are in the README.
 
+The kicks have not gone. They now fall at the S3 edges themselves, where valid is
+low and C3 does not yet or no longer holds the drive, so the hold window of
+frame_hold (1240 to 1445 us, from 0.5 us after S3 opens to 0.5 us before it closes)
+does not see them. The frame plot of ``make plots`` at tt (commit 528971a) puts
+40.1 mV at the edge where S3 opens and 30.5 mV where it closes, each above 3 mV for
+about 2.5 ns. A reading taken while valid is high is not touched by them, but VDUT
+does carry them at every M3 boundary. Their source, the sense switches' charge as
+the resistor tops move, has not been designed out; smaller sense switches or
+dummies on them are the next steps.
+
 Time reversal in the d_cosim shim
 ---------------------------------
 

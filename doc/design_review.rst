@@ -275,15 +275,18 @@ plan's gap table.
        160 Ohm gave 2.70 mV with INP at 0.60 V and 7 MOhm of sink output
        resistance. ``make compliance`` after the change holds 3.56 V or more at
        every R at ss, 4.75 V, -40 C, and ``make crossings`` missed 0 of 66
-       figures (``doc/crossings.rst``), both from the schematic.
+       figures (``doc/crossings.rst``), both from the schematic. Both ran before
+       MP1 was degenerated, which puts its source about 20 mV below VDH, and were
+       not rerun after it.
    * - 23
      - Fewer extracted fingers can't bring CI to 30 minutes, because a cycle run
        can't lose its power-up, start frame or read point.
      - Misses CI's 30-minute aim
-     - A cycle run was measured part by part (``doc/ci_time.rst``). KLU and a
-       longer quiet step cut it from 317 s to 219 s with the same figures, and
-       the mirror bench's DC sweep, which fell back to gmin stepping at every
-       point, became a slow gate ramp, 24 times cheaper.
+     - A cycle run was measured part by part (``doc/ci_time.rst``). KLU cut a
+       cycle run from 296 s to 211 s with the same figures, and the mirror bench's
+       DC sweep, which fell back to gmin stepping at every point, became a slow
+       gate ramp, 24 times cheaper. A longer quiet step saved 6 % more but let the
+       d_cosim shim stop a frame run on time reversals, so it was dropped.
      - The CI log's time and its per-bench table (``make ci-times``), kept in the
        README. The aim of 30 minutes on this machine is recorded in
        ``signoff/pending`` while it is missed.
@@ -297,3 +300,6 @@ plan's gap table.
        at the edges where S3 closes and opens.
      - Project row frame_hold at every corner. The logic bench checks on every
        cycle that RA's top, RB's top and INN each have exactly one switch closed.
+       The kicks remain at the S3 edges, outside the hold and with valid low:
+       40.1 and 30.5 mV for about 2.5 ns at tt in the frame plot of ``make
+       plots`` (``doc/design_failures.rst``).

@@ -909,12 +909,30 @@ def plot_frame(waves, vtg, vddl, figures, corner, path, run):
     mode_bars(bottom, seconds, waves, vddl / 2)
     bottom.set_xlabel("time (us)")
     top.set_title(f"POMIR frame, {corner}, VTG 2.5 V, 128 Ohm, schematic with the extracted mirror", fontsize=10)
+    kicks = edge_kicks(seconds, np.abs(error), waves["v(phi3)"].real, vddl / 2)
     save(figure_, path,
          f"VDUT - VTG (cut at 5 mV), IMEAS, the modes and valid from power-up through the start frame and the "
          f"first regular frame, VTG 2.5 V, 128 Ohm. While C3 holds the drive the error peaks at "
          f"{number(figures['frame_hold_mv'])} mV and averages {number(figures['frame_hold_average_mv'])} mV, and "
-         f"while valid is high in that frame it stays within {number(figures['frame_drive_mv'])} mV.",
+         f"while valid is high in that frame it stays within {number(figures['frame_drive_mv'])} mV. "
+         f"At the edges where S3 opens and closes again, with valid low, the sense switches kick VDUT by "
+         f"{' and '.join(f'{number(peak)} mV (above 3 mV for {number(wide * 1e9)} ns)' for peak, wide in kicks)} "
+         f"as the resistor tops move between sense wires and references.",
          WITH_MIRROR, run)
+
+
+def edge_kicks(seconds, error_mv, phi3, threshold, after=1e-6, above_mv=3.0):
+    """[(peak mV, ns above above_mv)] within after of each edge of phi3 after the first M3 begins."""
+    spans = measure.intervals(seconds, phi3, threshold)
+    if len(spans) < 2:
+        raise DatasheetError("the frame run shows fewer than two M3 phases, so its S3 edges can't be read")
+    found = []
+    for edge in (spans[0][1], spans[1][0]):
+        near = (seconds >= edge) & (seconds <= edge + after)
+        over = near & (error_mv > above_mv)
+        wide = float(seconds[over][-1] - seconds[over][0]) if over.any() else 0.0
+        found.append((float(error_mv[near].max()), wide))
+    return found
 
 
 def plot_loop(curves, corner, path, run):

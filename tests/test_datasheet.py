@@ -302,3 +302,21 @@ def test_lines_go_into_the_only_control_section():
 def test_an_unknown_corner_is_refused():
     with pytest.raises(datasheet.DatasheetError, match="nokit"):
         datasheet.corner_conditions("nokit")
+
+
+def test_the_kicks_at_the_s3_edges_are_read_after_each_edge():
+    seconds = np.arange(0, 30e-6, 1e-9)
+    phi3 = np.where((seconds > 5e-6) & (seconds < 10e-6) | (seconds > 20e-6), 1.8, 0.0)
+    error = np.full_like(seconds, 0.4)
+    error[(seconds > 10.0e-6) & (seconds < 10.0105e-6)] = 40.0
+    error[(seconds > 20.0e-6) & (seconds < 20.0055e-6)] = 30.0
+    (first, first_wide), (second, second_wide) = datasheet.edge_kicks(seconds, error, phi3, 0.9)
+    assert first == 40.0 and second == 30.0
+    # The width runs from the first to the last sample above 3 mV after the edge.
+    assert 8e-9 <= first_wide <= 10e-9 and 3e-9 <= second_wide <= 5e-9
+
+
+def test_a_frame_without_a_second_m3_has_no_edges_to_read():
+    seconds = np.arange(0, 10e-6, 1e-9)
+    with pytest.raises(datasheet.DatasheetError, match="fewer than two M3"):
+        datasheet.edge_kicks(seconds, np.zeros_like(seconds), np.where(seconds > 5e-6, 1.8, 0.0), 0.9)
