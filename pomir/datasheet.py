@@ -922,7 +922,7 @@ def plot_frame(waves, vtg, vddl, figures, corner, path, run):
 
 
 def edge_kicks(seconds, error_mv, phi3, threshold, after=1e-6, above_mv=3.0):
-    """[(peak mV, ns above above_mv)] within after of each edge of phi3 after the first M3 begins."""
+    """[(peak mV, seconds above above_mv)] within after of the first M3's end and of the second M3's start."""
     spans = measure.intervals(seconds, phi3, threshold)
     if len(spans) < 2:
         raise DatasheetError("the frame run shows fewer than two M3 phases, so its S3 edges can't be read")
