@@ -8,23 +8,24 @@ POMIR frame: the start frame, the first regular frame and its drive
 
 .include dut_sequenced.sp
 .include tester_idle.sp
+.include schedule.sp
 
-* Free-running 1 MHz clock
-vclk clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
+* Free-running 250 kHz clock
+vclk clk_src 0 pulse(0 {vddl} 1u 2n 2n 1998n 4u)
 
 * Drive error in mV
 bdrive_error drive_error 0 v='abs(v(rtd_hi) - v(rtd_lo) - vtg) * 1000'
 
 .save v(drive_error) v(valid)
 .options klu
-.tran 0.1u 1560u
+.tran 0.1u {t_valid_next + 94.5u}
 
 * C3 alone holds the drive from the end of the first M3 to the start of the second
-.meas tran frame_hold_mv max v(drive_error) from=1240u to=1445u
-.meas tran frame_hold_average_mv avg v(drive_error) from=1242u to=1443u
+.meas tran frame_hold_mv max v(drive_error) from={t_m3_end + 0.5u} to={t_m3_next - 0.5u}
+.meas tran frame_hold_average_mv avg v(drive_error) from={t_m3_end + 2.5u} to={t_m3_next - 2.5u}
 
 * Second M3, from valid rising to the end of the run
 .meas tran frame_valid_mv find v(drive_error) when v(valid)='vddl / 2' rise=2
-.meas tran frame_drive_mv max v(drive_error) from=1466u to=1560u
+.meas tran frame_drive_mv max v(drive_error) from={t_valid_next + 0.5u} to={t_valid_next + 94.5u}
 
 .end

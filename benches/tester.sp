@@ -8,15 +8,15 @@ POMIR production test: step mode with test-mux reads, then a free-running frame 
 
 .include dut_sequenced.sp
 
-* Free-running 1 MHz clock
-vclk clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
+* Free-running 250 kHz clock
+vclk clk_src 0 pulse(0 {vddl} 1u 2n 2n 1998n 4u)
 
 * Step mode from before reset, released at 830 us
 vstep_mode step_mode_src 0 pwl(0 0 30u 0 30.002u {vddl} 830u {vddl} 830.002u 0)
 
-* Step pulses of 2 us: M1 to M2 at 245 us, M2 to M3 at 605 us
-vstep step_src 0 pwl(0 0 245u 0 245.002u {vddl} 247u {vddl} 247.002u 0
-+ 605u 0 605.002u {vddl} 607u {vddl} 607.002u 0)
+* Step pulses of 10 us, longer than two clocks for the synchroniser: M1 to M2 at 245 us, M2 to M3 at 605 us
+vstep step_src 0 pwl(0 0 245u 0 245.002u {vddl} 255u {vddl} 255.002u 0
++ 605u 0 605.002u {vddl} 615u {vddl} 615.002u 0)
 
 * Test mux on in each held mode, off before step mode ends
 vtmux_en tmux_en_src 0 pwl(0 0 150u 0 150.002u {vddl} 240u {vddl} 240.002u 0

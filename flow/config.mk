@@ -12,8 +12,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # Synthesis
-# ABC takes the period in ps, while the SDC is in ns. At 1 MHz it maps for area.
-export ABC_CLOCK_PERIOD_IN_PS = 1000000
+# ABC takes the period in ps, while the SDC is in ns. At 250 kHz it maps for area.
+export ABC_CLOCK_PERIOD_IN_PS = 4000000
 export ABC_AREA = 1
 
 # Corners

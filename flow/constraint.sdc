@@ -1,7 +1,7 @@
 # POMIR sequencer constraints
 
 # Clock
-set clk_period 1000.0
+set clk_period 4000.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, measure, ngspice, rawfile
+from . import kit, measure, ngspice, rawfile, schedule
 
 ROOT = ngspice.ROOT
 CONFIGS = {"pomir": ROOT / "signoff/pomir.toml", "pomir_mirror": ROOT / "signoff/pomir_mirror.toml"}
@@ -63,7 +63,7 @@ PINS = [
 
 # Ports of the sequencer that are not wired to pomir pins of the same name
 SEQUENCER_PORTS = {
-    "clk": ("in", "1 MHz clock"),
+    "clk": ("in", "250 kHz clock, 2 ns edges"),
     "rst_n": ("in", "Reset, active low"),
     "valid": ("out", "High while IMEAS may be sampled"),
     "step_mode": ("in", "Tester pin, holds M1, M2 and M3 until the next step"),
@@ -483,6 +483,16 @@ def test_access_text(sequencer):
             "(3) on atest. A change of tsel opens every gate for a cycle before the new one closes.")
 
 
+
+def clock_khz():
+    """The sequencer's clock in kHz, from the frame schedule of the decks."""
+    return 1e-3 / schedule.read()["clock_period"]
+
+
+def microseconds(cycles):
+    """A count of clock cycles as microseconds, printed plainly."""
+    return f"{cycles * schedule.read()['clock_period'] * 1e6:g}"
+
 def render(entries, verdicts, corners, name, command, folder, corner, pending):
     parameters = sequencer_parameters()
     frame = 3 * parameters["GAP"] + 2 * parameters["CAL"] + parameters["DRIVE"]
@@ -520,17 +530,19 @@ def render(entries, verdicts, corners, name, command, folder, corner, pending):
         "and in M2 one that sets IB. The gate voltages that set the two currents are held on the capacitors CA "
         "and CB for the drive mode M3, in which the amplifier drives the pass gate and the offset cancels. "
         "During M1, M2 and the gaps between modes the pass gate is held on the capacitor C3, so the drive runs "
-        f"open loop. The sequencer repeats M1 and M2 in every frame of {frame} cycles, which is 1 ms with a "
-        "1 MHz clock.",
+        f"open loop. The sequencer repeats M1 and M2 in every frame of {frame} cycles, which is "
+        f"{microseconds(frame)} us with the {clock_khz():g} kHz clock.",
         "",
-        table(["Mode", "Cycles", "Pass gate"], [
-            ["M1", f"{parameters['CAL']} ({parameters['CAL_START_A']} in the start frame)", "held on C3"],
-            ["gap", str(parameters["GAP"]), "held on C3"],
+        table(["Mode", "Cycles", "Time (us)", "Pass gate"], [
+            ["M1", f"{parameters['CAL']} ({parameters['CAL_START_A']} in the start frame)",
+             f"{microseconds(parameters['CAL'])} ({microseconds(parameters['CAL_START_A'])})", "held on C3"],
+            ["gap", str(parameters["GAP"]), microseconds(parameters["GAP"]), "held on C3"],
             ["M2", f"{parameters['CAL']} ({parameters['CAL_START_B']} in the start frame)",
+             f"{microseconds(parameters['CAL'])} ({microseconds(parameters['CAL_START_B'])})",
              "held on C3, driven by the amplifier in the start frame"],
-            ["gap", str(parameters["GAP"]), "held on C3"],
-            ["M3", str(parameters["DRIVE"]), "driven by the amplifier"],
-            ["gap", str(parameters["GAP"]), "held on C3"],
+            ["gap", str(parameters["GAP"]), microseconds(parameters["GAP"]), "held on C3"],
+            ["M3", str(parameters["DRIVE"]), microseconds(parameters["DRIVE"]), "driven by the amplifier"],
+            ["gap", str(parameters["GAP"]), microseconds(parameters["GAP"]), "held on C3"],
         ]),
         "The sequencer is held in reset while rst_n or vdh_ok is low, and vdh_ok rises only once VDH is up, so "
         "every arrival of VDH starts with a start frame. In reset drive_en is low and the pass gate is pulled "
@@ -552,7 +564,7 @@ def render(entries, verdicts, corners, name, command, folder, corner, pending):
             ["Temperature", span(*ranges["TEMP"], "C")],
             ["VTG", span(*ranges["VTG"], "V", volts)],
             ["RTD", span(*ranges["RTD"], "Ohm") + ", 1 Ohm in each wire"],
-            ["Clock", "1 MHz"],
+            ["Clock", f"{clock_khz():g} kHz"],
         ]),
         "Every figure below was taken with the references fed through 10 Ohm, ibias from a current source "
         "with 10 MOhm across it, the clock with 2 ns edges through 50 Ohm, imeas returned to VDH through "

@@ -4,7 +4,7 @@ import re
 import sys
 import time
 
-from . import kit, ngspice
+from . import kit, ngspice, schedule
 from .sim import BUILD, conditions, parser
 
 CHECKS = """
@@ -27,8 +27,8 @@ FRAME = """
 .meas tran m2_end when v(phi2)='vddl / 2' fall=1 td={after}
 .meas tran m3_start when v(phi3)='vddl / 2' rise=1 td={after}
 .meas tran valid_start when v(valid)='vddl / 2' rise=1 td={after}
-.meas tran m1_cycles param='(m1_end - m1_start) * 1e6'
-.meas tran m2_cycles param='(m2_end - m2_start) * 1e6'
+.meas tran m1_cycles param='(m1_end - m1_start) / clock_period'
+.meas tran m2_cycles param='(m2_end - m2_start) / clock_period'
 .meas tran rtd_hi_valid find v(rtd_hi) when v(valid)='vddl / 2' rise=1 td={after}
 .meas tran rtd_lo_valid find v(rtd_lo) when v(valid)='vddl / 2' rise=1 td={after}
 .meas tran vdut_valid_error_mv param='abs(rtd_hi_valid - rtd_lo_valid - vtg) * 1000'
@@ -36,9 +36,6 @@ FRAME = """
 """
 
 SAVES = ".save v(irtd_ma) v(iref1_ua) v(rtd_hi) v(rtd_lo) v(xdut.pgate) v(vdh) v(vdh_ok) v(phi1) v(phi2) v(phi3) v(valid)"
-
-# Start frame calibration lengths in cycles, as in the sequencer
-START_M1, START_M2 = 150, 250
 
 SUPPLY_RAMPS = ("vvref1 vref1_src", "vvref2 vref2_src", "vvref3 vref3_src", "iibias ibias")
 
@@ -90,7 +87,8 @@ def variant(deck, name):
     elif name == "vdh_dip":
         # Take VDH to 3.5 V for 10 us in the first M3; the references stay up.
         deck = _replace(deck, "vvdh vdh 0 pwl(0 0 10u {vdd})",
-                        "vvdh vdh 0 pwl(0 0 10u {vdd} 560u {vdd} 561u 3.5 571u 3.5 572u {vdd})")
+                        "vvdh vdh 0 pwl(0 0 10u {vdd} {t_m3 + 115u} {vdd} {t_m3 + 116u} 3.5 {t_m3 + 126u} 3.5 "
+                        "{t_m3 + 127u} {vdd})")
     elif name == "vdh_ramp_1us":
         deck = _ramp_vdh(deck, [(0, 0), ("1u", 1)])
     elif name == "vdh_ramp_1ms":
@@ -99,16 +97,20 @@ def variant(deck, name):
 
 
 # name: (description, stop, time after which a start frame must begin, or None, end of the quiet reset)
+# Times are deck expressions of the schedule's parameters. A run ends 1 us after the cycle bench's
+# reading, counted from the reset's release (38 us) or from vdh_ok's return after a dip or a slow ramp.
 CASES = {
-    "nominal": ("the first M3 with the built-in offset as designed", "546u", "0", "41u"),
-    "offset_flipped": ("the first M3 with the net input offset turned to +15 mV", "546u", "0", "41u"),
-    "vddl_first": ("VDDL up at 10 us, VDH from 20 to 30 us, reset released at 38 us", "546u", "0", "41u"),
-    "reset_before_vdh": ("VDDL up at 10 us, reset released at 15 us, VDH from 20 to 30 us", "546u", "0", "29u"),
+    "nominal": ("the first M3 with the built-in offset as designed", "{t_read + 1u}", "0", "41u"),
+    "offset_flipped": ("the first M3 with the net input offset turned to +15 mV", "{t_read + 1u}", "0", "41u"),
+    "vddl_first": ("VDDL up at 10 us, VDH from 20 to 30 us, reset released at 38 us", "{t_read + 1u}", "0", "41u"),
+    "reset_before_vdh": ("VDDL up at 10 us, reset released at 15 us, VDH from 20 to 30 us", "{t_read + 1u}", "0", "29u"),
     "held_reset": ("reset held low for 300 us after both supplies are up", "300u", None, "300u"),
-    "vdh_dip": ("VDH down to 3.5 V for 10 us at 560 us, in the first M3", "1100u", "561u", "41u"),
-    "vdh_ramp_1us": ("VDH, the references and the bias ramped in 1 us", "546u", "0", "41u"),
-    "vdh_ramp_1ms": ("VDH, the references and the bias ramped in 1 ms", "1330u", "0", "815u"),
+    "vdh_dip": ("VDH down to 3.5 V for 10 us, 115 us into the first M3", "{t_m3 + 137u + t_read - 38u}",
+                "{t_m3 + 116u}", "41u"),
+    "vdh_ramp_1us": ("VDH, the references and the bias ramped in 1 us", "{t_read + 1u}", "0", "41u"),
+    "vdh_ramp_1ms": ("VDH, the references and the bias ramped in 1 ms", "{t_read + 785u}", "0", "815u"),
 }
+TRAN = ".tran 0.1u {t_read + 1u}"
 
 
 # Decks kept in tests/cases, which must come up: name: description
@@ -125,7 +127,7 @@ def case_deck(name, corner, temp, parameters, folder, seed=None):
         return ngspice.compose(f"../tests/cases/{name}", corner, temp, parameters, seed=seed, folder=folder)
     words, stop, after, quiet = CASES[name]
     deck = ngspice.compose("cycle", corner, temp, parameters, seed=seed, folder=folder)
-    deck = _replace(variant(deck, name), ".tran 0.1u 546u", f".tran 0.1u {stop}")
+    deck = _replace(variant(deck, name), TRAN, f".tran 0.1u {stop}")
     checks = CHECKS.replace("{stop}", stop).replace("{quiet}", quiet)
     if after is not None:
         checks += FRAME.replace("{after}", after)
@@ -154,11 +156,17 @@ def verdict(name, figures, vtg):
         return ""
     if CASES[name][2] is None:
         return "" if figures["irtd_end_ma"] < 0.01 else f"IRTD is {figures['irtd_end_ma']:.3g} mA in a held reset"
-    if round(figures["m1_cycles"]) != START_M1 or round(figures["m2_cycles"]) != START_M2:
+    counts = schedule.check()
+    if round(figures["m1_cycles"]) != counts["start_a"] or round(figures["m2_cycles"]) != counts["start_b"]:
         return f"no start frame: M1 of {figures['m1_cycles']:.0f} and M2 of {figures['m2_cycles']:.0f} cycles"
     if figures["vdut_error_mv"] > 3 or figures["vdut_valid_error_mv"] > 3:
         return f"the drive misses VTG by {figures['vdut_error_mv']:.3g} mV, {figures['vdut_valid_error_mv']:.3g} mV as valid rises"
     return ""
+
+
+def seconds_of(time):
+    """A case's time, a deck expression of the schedule's parameters, in seconds."""
+    return schedule.value(time, schedule.read())
 
 
 def report(name, figures, seconds, stop):
@@ -175,7 +183,7 @@ def report(name, figures, seconds, stop):
                 f"{figures['release_error_mv']:.3g} mV off 500 us after the release")
     line = (f"findings: {name}: {seconds:.0f} s; before the sequencer leaves reset IRTD peaks at "
             f"{figures['irtd_reset_peak_ma']:.3g} mA and the VREF1 current at {figures['iref1_reset_peak_ua']:.3g} uA; "
-            f"at {stop} IRTD is {figures['irtd_end_ma']:.4g} mA, VDUT {figures['vdut_end']:.4g} V and the pass gate "
+            f"at {seconds_of(stop) * 1e6:.1f} us IRTD is {figures['irtd_end_ma']:.4g} mA, VDUT {figures['vdut_end']:.4g} V and the pass gate "
             f"{figures['pgate_end']:.4g} V")
     if "m1_start" in figures:
         line += (f"; start frame M1 at {figures['m1_start'] * 1e6:.1f} us for {figures['m1_cycles']:.0f} cycles, "
@@ -206,12 +214,12 @@ def main(argv=None):
                   + (f", sample {arguments.seed}" if arguments.seed else ""), flush=True)
             deck = case_deck(case, arguments.corner, temp, parameters, folder, arguments.seed)
             figures, seconds = run(deck, folder, case)
-            print(report(case, figures, seconds, CASES[case][1] if case in CASES else "546u"), flush=True)
+            print(report(case, figures, seconds, CASES[case][1] if case in CASES else "{t_read + 1u}"), flush=True)
             reason = verdict(case, figures, parameters["vtg"])
             if reason:
                 print(f"findings: {case}: FAILED, {reason}", flush=True)
                 failed.append(case)
-    except (kit.SetupError, ngspice.RunError, KeyError) as error:
+    except (kit.SetupError, ngspice.RunError, schedule.ScheduleError, KeyError) as error:
         print(f"findings: {error}", file=sys.stderr)
         return 1
     if failed:

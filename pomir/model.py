@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, ngspice
+from . import kit, ngspice, schedule
 from .measure import MeasureError, integrated_rms
 
 BUILD = ngspice.ROOT / "build"
@@ -359,8 +359,10 @@ def flicker_cancelled(frequency, density_v2, white_v2, delays):
 
 
 def read_delays(count=200):
-    """Delays from the end of M2 to the readings while valid is high: a 2-cycle gap, then cycles 20 to 794 of M3."""
-    return np.linspace(22e-6, 796e-6, count)
+    """Delays from the end of M2 to the readings while valid is high: the gap, then from valid to the end of M3."""
+    frame = schedule.read()
+    period, gap = frame["clock_period"], frame["gap"]
+    return np.linspace((gap + frame["settle"]) * period, (gap + frame["drive"]) * period, count)
 
 
 def calibration_flicker(p):
@@ -423,8 +425,9 @@ def frames(p, conditions, count=2000, seed=1):
     rng = np.random.default_rng(seed)
     frozen = rng.normal(0, sampled_noise(p, "M2"), count)
     static = vdut(p, vtg, rtd, vdd, 0)[0] - vtg
-    # IMEAS is read 20 cycles into M3, about 30 us after M2 ends, and to the end of M3
-    early, late = droop_error(p, 30e-6), droop_error(p, 0.8e-3)
+    # IMEAS is read from valid's rise, a gap and 5 cycles after M2 ends, to the end of M3
+    delays = read_delays(2)
+    early, late = droop_error(p, delays[0]), droop_error(p, delays[-1])
     return np.column_stack([np.arange(count), static + frozen + early, static + frozen + late])
 
 
@@ -536,8 +539,9 @@ def bench(range_only):
     deck = ngspice.compose_with("cycle", header_text, netlist, parameters, folder / "circuit")
     circuit = ngspice.values(ngspice.run(deck, folder / "circuit", "cycle"))
     measured = circuit["imeas_ua"]
-    # The cycle bench measures 100 us into M3, about 102 us after the start frame's M2 ends.
-    v_dut, _ = vdut(p, conditions["vtg"], conditions["rtd"], conditions["vdd"], 102e-6)
+    # Hold from the start frame's M2 to the cycle bench's reading
+    frame = schedule.read()
+    v_dut, _ = vdut(p, conditions["vtg"], conditions["rtd"], conditions["vdd"], frame["t_read"] - frame["t_m2_end"])
     predicted = imeas(p, v_dut, conditions["rtd"]) * 1e6
     measured_error = circuit["rtd_hi_v"] - circuit["rtd_lo_v"] - conditions["vtg"]
     print(f"IMEAS: model {predicted:.4f} uA, whole circuit {measured:.4f} uA")
@@ -589,7 +593,7 @@ def main(argv=None):
             local(arguments)
         else:
             bench(arguments.command == "range")
-    except (kit.SetupError, ngspice.RunError, ModelError, KeyError) as error:
+    except (kit.SetupError, ngspice.RunError, ModelError, schedule.ScheduleError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

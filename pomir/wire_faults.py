@@ -9,13 +9,14 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 
 import numpy as np
 
-from . import kit, measure, ngspice, rawfile
+from . import kit, measure, ngspice, rawfile, schedule
 from .sim import BUILD
 
 LIMITS = ngspice.ROOT / "signoff" / "pomir.limits.toml"
-FAULT_ON = 560e-6
-FAULT_OFF = 660e-6
-STOP = 760e-6
+# Fault from 115.5 us into the first M3 for 100 us, then 100 us of recovery
+FAULT_ON = round(schedule.read()["t_m3"] + 115.5e-6, 9)
+FAULT_OFF = FAULT_ON + 100e-6
+STOP = FAULT_OFF + 100e-6
 MOST_RUNS = 2
 
 PASS_CURRENT = "@m.xdut.xpass.xdevice.xpass.msky130_fd_pr__pfet_g5v0d10v5[id]"
@@ -75,7 +76,7 @@ def variant(deck, fault):
         raise FaultError(f"unknown fault {fault!r}: choose from {', '.join(FAULTS)}")
     deck = re.sub(r"(?m)^\.meas.*$\n?", "", deck)
     deck = re.sub(r"(?m)^\.save .*$", f".save {SAVED}", deck)
-    deck = _replace(deck, ".tran 0.1u 546u", f".tran 0.1u {_us(STOP)}")
+    deck = _replace(deck, ".tran 0.1u {t_read + 1u}", f".tran 0.1u {_us(STOP)}")
 
     # Place the fault on the board
     meter = "vmeter_short short_end 0 0"

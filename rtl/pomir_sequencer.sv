@@ -1,14 +1,14 @@
 // POMIR sequencer
 
 module pomir_sequencer #(
-    parameter int CAL_START_A   = 150,
-    parameter int CAL_START_B   = 250,
-    parameter int CAL           = 100,
+    parameter int CAL_START_A   = 38,
+    parameter int CAL_START_B   = 63,
+    parameter int CAL           = 25,
     parameter int GAP           = 2,
-    parameter int DRIVE         = 794,
-    parameter int SETTLE_START  = 80,
-    parameter int SETTLE        = 20,
-    parameter int LIMIT_BLANK   = 10,
+    parameter int DRIVE         = 194,
+    parameter int SETTLE_START  = 20,
+    parameter int SETTLE        = 5,
+    parameter int LIMIT_BLANK   = 3,
     parameter int HICCUP_FRAMES = 63
 ) (
     input  logic       clk,
@@ -91,6 +91,7 @@ module pomir_sequencer #(
     logic on_sense;
     logic on_vref3;
     logic on_rb;
+    logic valid_clear;
 
     // Reset synchroniser
     // A low rst_n or vdh_ok resets at once; the release waits two clocks, so
@@ -125,7 +126,7 @@ module pomir_sequencer #(
     assign step_pulse = step_seen && !step_last;
 
     // Length of each mode in clock cycles
-    // The start frame gives M2 the larger share of its 400 calibration cycles,
+    // The start frame gives M2 the larger share of its calibration cycles,
     // since the OTA must first slew CB and C3 down from VDH there.
     function automatic logic [15:0] length(mode_t m, logic first);
         case (m)
@@ -227,7 +228,7 @@ module pomir_sequencer #(
     // M2 output level, which MP1 holds near the pass gate's working voltage.
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
-            {phi1, phi2, phi3, phi12, phi23, ref3, s3, drive_en, valid} <= '0;
+            {phi1, phi2, phi3, phi12, phi23, ref3, s3, drive_en} <= '0;
             {phi1_n, phi2_n, phi3_n, phi12_n, phi23_n, ref3_n, s3_n, drive_en_n} <= '1;
             {mux_en, t0, t1, t2, t3} <= '0;
             {mux_en_n, t0_n, t1_n, t2_n, t3_n} <= '1;
@@ -248,8 +249,6 @@ module pomir_sequencer #(
             s3_n       <= !(mode == DRIVE_ON || (first_frame && mode == CAL_B));
             drive_en   <= mode != HICCUP;
             drive_en_n <= mode == HICCUP;
-            valid      <= mode == DRIVE_ON && settled >= 10'(first_frame ? SETTLE_START : SETTLE)
-                          && !limit_seen && !step_mode_seen;
             mux_en     <= tmux_en_seen;
             mux_en_n   <= !tmux_en_seen;
             t0         <= selected && tsel_seen == 2'd0;
@@ -261,6 +260,20 @@ module pomir_sequencer #(
             t3         <= selected && tsel_seen == 2'd3;
             t3_n       <= !(selected && tsel_seen == 2'd3);
         end
+    end
+
+    // Clear valid straight from the limit flag
+    // A synchronised flag would leave valid high for 8 to 12 us into a short at
+    // 250 kHz. The clear is released while the synchronised copy of the flag
+    // still holds the flop's input low, so the release meets no rising input.
+    assign valid_clear = !run_n || limit;
+
+    always_ff @(posedge clk or posedge valid_clear) begin
+        if (valid_clear)
+            valid <= 1'b0;
+        else
+            valid <= mode == DRIVE_ON && settled >= 10'(first_frame ? SETTLE_START : SETTLE)
+                     && !limit_seen && !step_mode_seen;
     end
 
 endmodule

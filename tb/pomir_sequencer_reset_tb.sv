@@ -85,7 +85,7 @@ module pomir_sequencer_reset_tb;
 
             // Leave every pin unknown, the clock too
             {clk, rst_n, vdh_ok, limit, step_mode, step, tmux_en, tsel} = 'x;
-            #700;
+            #2800;
 
             // Apply reset with the other pins unknown
             case (trial % 3)
@@ -98,10 +98,10 @@ module pomir_sequencer_reset_tb;
             // Clock in reset while the tester pins wander
             clk = 1'b0;
             repeat (6) begin
-                #250 scramble_pins();
-                #250 clk = 1'b1;
+                #1000 scramble_pins();
+                #1000 clk = 1'b1;
                 #3 check("with the clock running in reset");
-                #497 clk = 1'b0;
+                #1997 clk = 1'b0;
             end
 
             // Release with arbitrary pins, then run
@@ -109,11 +109,11 @@ module pomir_sequencer_reset_tb;
             #137 {rst_n, vdh_ok} = 2'b11;
             #3 check("just after release");
             for (int cycle = 0; cycle < RUN_CYCLES; cycle++) begin
-                #360 clk = 1'b1;
+                #1440 clk = 1'b1;
                 #3 check("after release");
                 if ($unsigned($random(seed)) % 50 == 0)
                     random_pins();
-                #637 clk = 1'b0;
+                #2557 clk = 1'b0;
             end
         end
 

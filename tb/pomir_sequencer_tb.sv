@@ -4,15 +4,15 @@
 module pomir_sequencer_tb;
 
     // Expected timing in clock cycles
-    localparam int START_A      = 150;
-    localparam int START_B      = 250;
-    localparam int CAL          = 100;
+    localparam int START_A      = 38;
+    localparam int START_B      = 63;
+    localparam int CAL          = 25;
     localparam int GAP          = 2;
-    localparam int DRIVE        = 794;
-    localparam int FRAME        = 1000;
-    localparam int SETTLE_START = 80;
-    localparam int SETTLE       = 20;
-    localparam int LIMIT_BLANK  = 10;
+    localparam int DRIVE        = 194;
+    localparam int FRAME        = 250;
+    localparam int SETTLE_START = 20;
+    localparam int SETTLE       = 5;
+    localparam int LIMIT_BLANK  = 3;
     localparam int HICCUP       = 63 * FRAME;
 
     // A tester pin reaches the registered outputs within four samples
@@ -76,7 +76,7 @@ module pomir_sequencer_tb;
         .short, .limit
     );
 
-    always #500 clk = !clk;
+    always #2000 clk = !clk;
 
     int failures = 0;
     int checked [GROUPS];
@@ -273,6 +273,13 @@ module pomir_sequencer_tb;
     always @(negedge rst_n or negedge vdh_ok)
         reset_pulse = 1'b1;
 
+    // Check that valid falls with the limit flag itself, not a clock later
+    always @(posedge limit) begin
+        #1;
+        expect_that(VALID_LIMIT, !valid, $sformatf("valid still high 1 ns after the limit flag rose in the %s",
+                                                   phase_name(phase_of())));
+    end
+
     // Sample every output half a cycle after the clock
     always @(negedge clk) begin
         sample++;
@@ -426,8 +433,7 @@ module pomir_sequencer_tb;
         if (clean)
             checked[VALID_MODE]++;
 
-        // A short pulls VDUT down before the flag can pass the synchroniser, so
-        // the drive is judged only while the flag is low.
+        // Judge the drive only while the flag is low
         if (!limit) begin
             error = analog.vdut - VTG;
             expect_that(VALID_DRIVE, error <= VALID_ERROR && error >= -VALID_ERROR,
@@ -436,7 +442,7 @@ module pomir_sequencer_tb;
             expect_that(VALID_DRIVE, error <= VALID_ERROR && error >= -VALID_ERROR,
                         $sformatf("valid high with IMEAS %0.3f uA", analog.imeas * 1e6));
         end
-        expect_that(VALID_LIMIT, limit_high_samples < LATENCY && (limit || limit_low_samples >= SETTLE),
+        expect_that(VALID_LIMIT, limit_low_samples >= SETTLE,
                     $sformatf("valid high %0d cycles after the limit flag", limit_low_samples));
         expect_that(VALID_STEP, step_high < LATENCY, "valid high in step mode");
     endtask
@@ -546,11 +552,11 @@ module pomir_sequencer_tb;
 
         note("step mode: held in M1");
         wait_phase(M1, 2 * FRAME, "M1 before step mode");
-        cycles(30);
+        cycles(7);
         #77 step_mode = 1'b1;
         cycles(LATENCY + 1);
         changes_at_start = phase_changes;
-        cycles(1500);
+        cycles(6 * CAL);
         expect_that(STEP, phase_of() == M1 && phase_changes == changes_at_start, "the frame counter ran on in step mode");
 
         for (int i = 0; i < 6; i++) begin
@@ -560,21 +566,21 @@ module pomir_sequencer_tb;
                 default: wanted = M1;
             endcase
             changes_at_start = phase_changes;
-            pulse_step(i == 0 ? 40 : 4);
+            pulse_step(i == 0 ? 10 : 4);
             cycles(20);
             expect_that(STEP, phase_of() == wanted && phase_changes == changes_at_start + 2,
                         $sformatf("a step gave the %s after %0d changes, not the %s after a gap",
                                   phase_name(phase_of()), phase_changes - changes_at_start, phase_name(wanted)));
             note($sformatf("step mode: stepped to %s", phase_name(wanted)));
             changes_at_start = phase_changes;
-            cycles(900);
+            cycles(DRIVE + 100);
             expect_that(STEP, phase_of() == wanted && phase_changes == changes_at_start,
                         $sformatf("%s did not hold in step mode", phase_name(wanted)));
         end
 
         #93 step_mode = 1'b0;
         note("step mode: released");
-        cycles(2 * FRAME + 200);
+        cycles(2 * FRAME + 50);
     endtask
 
     // Test mux through every selection and back off
@@ -589,7 +595,7 @@ module pomir_sequencer_tb;
             note($sformatf("test mux: tsel %0d reads atest at %0.4f V", i, analog.atest));
         end
         #211 tsel = 2'd1;
-        cycles(150);
+        cycles(40);
         #50 tmux_en = 1'b0;
         cycles(12);
         expect_that(MUX, {mux_en, t3, t2, t1, t0} == 0 && analog.atest_z, "the mux stayed on after tmux_en fell");
@@ -601,25 +607,25 @@ module pomir_sequencer_tb;
     task automatic limit_test();
         int waited;
 
-        note("limit: short from 200 to 400 cycles into M3");
+        note("limit: short from 50 to 100 cycles into M3");
         wait_phase(M3, 2 * FRAME, "M3 before a short");
-        cycles(200);
+        cycles(50);
         #181 short = 1'b1;
-        cycles(200);
+        cycles(50);
         #181 short = 1'b0;
-        cycles(DRIVE - 400 - 5);
+        cycles(DRIVE - 100 - 5);
         expect_that(VALID_LIMIT, valid, "valid did not return after the limit flag fell");
 
-        note("limit: short from M2 until 300 cycles into M3");
+        note("limit: short from M2 until 75 cycles into M3");
         wait_phase(M2, 2 * FRAME, "M2 before a short");
         #181 short = 1'b1;
         wait_phase(M3, FRAME, "M3 in a short");
-        cycles(300);
+        cycles(75);
         #181 short = 1'b0;
 
-        note("limit: short from 100 cycles into M3 until the next M2");
+        note("limit: short from 25 cycles into M3 until the next M2");
         wait_phase(M3, 2 * FRAME, "M3 before a short");
-        cycles(100);
+        cycles(25);
         #181 short = 1'b1;
         wait_phase(M2, FRAME, "M2 after a short");
         #181 short = 1'b0;
@@ -640,7 +646,7 @@ module pomir_sequencer_tb;
             cycles(1);
             waited++;
         end
-        cycles(2 * FRAME + 200);
+        cycles(2 * FRAME + 50);
     endtask
 
     // Step mode into a lasting short
@@ -656,7 +662,7 @@ module pomir_sequencer_tb;
         pulse_step(4);
         cycles(10);
         expect_that(STEP, phase_of() == M3, $sformatf("two steps from M1 gave the %s", phase_name(phase_of())));
-        cycles(100);
+        cycles(25);
         #181 short = 1'b1;
         waited = 0;
         while (drive_en && waited < DRIVE + 20) begin
@@ -671,44 +677,44 @@ module pomir_sequencer_tb;
             cycles(1);
             waited++;
         end
-        cycles(500);
+        cycles(2 * START_B);
         expect_that(STEP, phase_of() == M1 && start_frame, "the retry did not hold in the start frame's M1");
         pulse_step(4);
         cycles(10);
         expect_that(STEP, phase_of() == M2 && s3, "the start frame's M2 in step mode without S3");
         #93 step_mode = 1'b0;
         note("step mode: released in the start frame");
-        cycles(2 * FRAME + 200);
+        cycles(2 * FRAME + 50);
     endtask
 
     // Resets from vdh_ok and rst_n at odd times
     task automatic reset_test();
         note("reset: vdh_ok low in M3");
         wait_phase(M3, 2 * FRAME, "M3 before a VDH dip");
-        cycles(300);
+        cycles(75);
         #237 vdh_ok = 1'b0;
         #5 expect_that(RESET_VDH, reset_outputs(), $sformatf("outputs %b 5 ns after vdh_ok fell", outputs()));
         cycles(4);
         #111 vdh_ok = 1'b1;
         wait_phase(M1, LATENCY + 2, "the start frame after vdh_ok returned");
         expect_that(RESET_VDH, start_frame, "no start frame after vdh_ok returned");
-        cycles(2 * FRAME + 200);
+        cycles(2 * FRAME + 50);
 
         note("reset: rst_n pulse in M1");
         wait_phase(M1, 2 * FRAME, "M1 before a reset");
-        cycles(40);
+        cycles(10);
         #237 rst_n = 1'b0;
         #5 expect_that(RESET_RST, reset_outputs(), $sformatf("outputs %b 5 ns after rst_n fell", outputs()));
         #300 rst_n = 1'b1;
         wait_phase(M1, LATENCY + 2, "the start frame after rst_n");
         expect_that(RESET_RST, start_frame, "no start frame after rst_n");
-        cycles(2 * FRAME + 200);
+        cycles(2 * FRAME + 50);
     endtask
 
     initial begin
         note("power-up");
-        #3100 vdh_ok = 1'b1;
-        #4300 rst_n = 1'b1;
+        #12400 vdh_ok = 1'b1;
+        #17200 rst_n = 1'b1;
         wait_phase(M1, LATENCY + 2, "the start frame after power-up");
         cycles(3 * FRAME);
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from pomir import findings, kit
+from pomir import findings, kit, schedule
 
 CYCLE = """vvdh vdh 0 pwl(0 0 10u {vdd})
 vvddl vddl 0 pwl(0 0 20u 0 30u {vddl})
@@ -12,10 +12,10 @@ vvref3 vref3_src 0 pwl(0 0 10u 0.7)
 iibias ibias 0 pwl(0 0 10u 10u)
 vrst rst_src 0 pwl(0 0 38u 0 38.002u {vddl})
 .meas tran vdut_error_mv param='1'
-.tran 0.1u 546u
+.tran 0.1u {t_read + 1u}
 """
 
-GOOD = {"m1_cycles": 150.0, "m2_cycles": 250.0, "vdut_error_mv": 0.4, "vdut_valid_error_mv": 0.4, "irtd_end_ma": 19.5}
+GOOD = {"m1_cycles": schedule.read()["start_a"], "m2_cycles": schedule.read()["start_b"], "vdut_error_mv": 0.4, "vdut_valid_error_mv": 0.4, "irtd_end_ma": 19.5}
 
 
 def test_reset_before_vdh_moves_reset_ahead_of_the_supply():

@@ -121,11 +121,11 @@ def test_worst_refuses_garbled_input(rows):
 def test_variant_places_each_fault_once():
     deck = ("title\nrwire_force_hi force_hi rtd_hi 1\nrwire_force_lo rtd_lo force_lo 1\n"
             "rwire_sense_hi rtd_hi sense_hi 1\nrwire_sense_lo rtd_lo sense_lo 1\n"
-            ".save v(rtd_hi)\n.tran 0.1u 546u\n.meas tran x find v(rtd_hi) at=1u\n.end\n")
+            ".save v(rtd_hi)\n.tran 0.1u {t_read + 1u}\n.meas tran x find v(rtd_hi) at=1u\n.end\n")
     for fault in wire_faults.FAULTS:
         made = wire_faults.variant(deck, fault)
         assert made.count("sfault ") == 1
-        assert ".meas" not in made and ".tran 0.1u 760u" in made
+        assert ".meas" not in made and f".tran 0.1u {wire_faults.STOP * 1e6:g}u" in made
     assert "sense_hi_wire sense_hi fault_n" in wire_faults.variant(deck, "sense_hi_open")
 
 
@@ -133,7 +133,7 @@ def test_variant_refuses_an_unknown_fault_or_a_changed_board():
     with pytest.raises(wire_faults.FaultError, match="unknown fault"):
         wire_faults.variant("title\n.end\n", "gate_open")
     with pytest.raises(wire_faults.FaultError, match="rwire_force_lo"):
-        wire_faults.variant("title\n.tran 0.1u 546u\n.end\n", "rtd_short")
+        wire_faults.variant("title\n.tran 0.1u {t_read + 1u}\n.end\n", "rtd_short")
 
 
 def test_corners_come_from_the_limits_file(tmp_path):
