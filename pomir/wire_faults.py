@@ -1,6 +1,7 @@
 """Wire faults on the board during the first M3, at the sign-off corners."""
 
 import argparse
+import math
 import re
 import sys
 import time
@@ -20,7 +21,7 @@ STOP = FAULT_OFF + 100e-6
 MOST_RUNS = 2
 
 PASS_CURRENT = "@m.xdut.xpass.xdevice.xpass.msky130_fd_pr__pfet_g5v0d10v5[id]"
-SAVED = f"v(vdh) v(xdut.xpass.drain) v(rtd_hi) v(rtd_lo) v(limit) i(vmeter_short) {PASS_CURRENT}"
+SAVED = f"v(vdh) v(xdut.xpass.drain) v(rtd_hi) v(rtd_lo) v(limit) v(valid) i(vmeter_short) {PASS_CURRENT}"
 
 FAULTS = {
     "force_hi_short": "force_hi shorted to ground at the pin",
@@ -105,6 +106,24 @@ def window_power(seconds, power, start, end):
     return float(values.max()), float(np.trapezoid(values, times) / (end - start))
 
 
+def valid_delay(seconds, limit, valid, start):
+    """Seconds from the limit flag's first rise after start to valid's fall, both at half of valid's high level.
+
+    Negative where valid fell first, and None where valid was already low when the flag rose.
+    """
+    threshold = 0.5 * float(np.max(valid))
+    if threshold <= 0:
+        raise measure.MeasureError("valid never rises in the run")
+    rises = [begin for begin, _ in measure.intervals(seconds, limit, threshold) if begin > start]
+    if not rises:
+        raise measure.MeasureError(f"the limit flag does not rise after {start:g} s")
+    held = [(begin, end) for begin, end in measure.intervals(seconds, valid, threshold) if begin <= rises[0] < end or
+            start <= end <= rises[0]]
+    if not held:
+        return None
+    return held[0][1] - rises[0]
+
+
 def figures(waves, fault, vtg, rtd):
     """The fault's current, VDUT, pass dissipation and recovery from the waves of one run."""
     try:
@@ -113,6 +132,7 @@ def figures(waves, fault, vtg, rtd):
         # Take the channel current, since a short's meter also carries the pin capacitance's discharge
         power = (waves["v(vdh)"] - waves["v(xdut.xpass.drain)"]) * waves[f"i({PASS_CURRENT})"]
         limit = waves["v(limit)"]
+        valid = waves["v(valid)"]
     except KeyError as error:
         raise FaultError(f"the run saved no vector {error}") from None
     if rtd <= 0:
@@ -124,6 +144,7 @@ def figures(waves, fault, vtg, rtd):
         current = measure.value_at(seconds, vdut, before) / rtd
     peak, average = window_power(seconds, power, FAULT_ON, FAULT_OFF)
     after = measure.value_at(seconds, vdut, STOP - 1e-6)
+    delay = valid_delay(seconds, limit, valid, FAULT_ON) if fault in ("force_hi_short", "rtd_short") else None
     return {
         "current_ma": current * 1e3,
         "vdut_fault_v": measure.value_at(seconds, vdut, before),
@@ -132,6 +153,7 @@ def figures(waves, fault, vtg, rtd):
         "limit_v": measure.value_at(seconds, limit, before),
         "vdut_after_v": after,
         "error_after_mv": (after - vtg) * 1e3,
+        "valid_delay_ns": float("nan") if delay is None else delay * 1e9,
     }
 
 
@@ -166,9 +188,11 @@ def _volts(value, digits):
 
 def table(rows):
     """The results as a reStructuredText grid of simple form."""
-    head = ("Fault", "Corner", "Current (mA)", "VDUT (V)", "Peak (mW)", "Average (mW)", "Flag (V)", "VDUT after (V)")
+    head = ("Fault", "Corner", "Current (mA)", "VDUT (V)", "Peak (mW)", "Average (mW)", "Flag (V)", "valid falls (ns)",
+            "VDUT after (V)")
     body = [(FAULTS[row["fault"]], row["corner"], f"{row['current_ma']:.1f}", _volts(row["vdut_fault_v"], 3),
-             f"{row['peak_mw']:.0f}", f"{row['average_mw']:.0f}", _volts(row["limit_v"], 2), _volts(row["vdut_after_v"], 4))
+             f"{row['peak_mw']:.0f}", f"{row['average_mw']:.0f}", _volts(row["limit_v"], 2),
+             "" if math.isnan(row["valid_delay_ns"]) else f"{row['valid_delay_ns']:.1f}", _volts(row["vdut_after_v"], 4))
             for row in rows]
     widths = [max(len(line[column]) for line in (head, *body)) for column in range(len(head))]
     rule = "  ".join("=" * width for width in widths)

@@ -19,6 +19,7 @@ def _waves(pass_ma=80.0, short_ma=80.0, vdut_fault=0.0, vdut_after=2.5):
         "v(rtd_hi)": vdut + 0.9,
         "v(rtd_lo)": np.full_like(seconds, 0.9),
         "v(limit)": np.where(during, 1.8, 0.0),
+        "v(valid)": np.where(during | (seconds > wire_faults.FAULT_OFF + 50e-6), 0.0, 1.8),
         "i(vmeter_short)": np.where(during, short_ma / 1e3, 0.0),
         f"i({wire_faults.PASS_CURRENT})": np.where(during, pass_ma / 1e3, 0.0195),
     }
@@ -151,3 +152,29 @@ def test_main_refuses_bad_input(capsys):
     assert "--jobs" in capsys.readouterr().err
     assert wire_faults.main(["--rtd", "12"]) == 1
     assert "RTD" in capsys.readouterr().err
+
+
+def test_valid_falls_with_the_flag():
+    seconds = np.array([0.0, 1e-6, 1.000001e-6, 2e-6, 2.000005e-6, 3e-6])
+    limit = np.array([0.0, 0.0, 0.0, 0.0, 1.8, 1.8])
+    valid = np.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    assert wire_faults.valid_delay(seconds, limit, valid, 0.5e-6) == pytest.approx(0.0, abs=1e-12)
+    late = np.array([0.0, 0.0, 1.8, 1.8, 1.8, 0.0])
+    assert wire_faults.valid_delay(seconds, limit, late, 0.5e-6) == pytest.approx(2.5000025e-6 - 2.0000025e-6, rel=1e-6)
+    early = np.array([0.0, 0.0, 1.8, 0.0, 0.0, 0.0])
+    assert wire_faults.valid_delay(seconds, limit, early, 0.5e-6) < 0
+    assert wire_faults.valid_delay(seconds, limit, np.where(seconds < 1.5e-6, 1.8, 0.0), 1.6e-6) is None
+
+
+def test_valid_delay_refuses_runs_without_a_flag_or_valid():
+    seconds = np.linspace(0, 1e-6, 5)
+    with pytest.raises(measure.MeasureError, match="flag"):
+        wire_faults.valid_delay(seconds, np.zeros(5), np.full(5, 1.8), 0.0)
+    with pytest.raises(measure.MeasureError, match="valid"):
+        wire_faults.valid_delay(seconds, np.full(5, 1.8), np.zeros(5), 0.0)
+
+
+def test_figures_of_a_short_give_valid_s_delay():
+    found = wire_faults.figures(_waves(), "rtd_short", 2.5, 128)
+    assert abs(found["valid_delay_ns"]) < 1.0
+    assert np.isnan(wire_faults.figures(_waves(vdut_fault=3.2), "sense_hi_open", 2.5, 128)["valid_delay_ns"])

@@ -22,7 +22,9 @@ cota ota_out 0 1p
 xok vddl ok ok_n vdh_ok vdh 0 pomir_supply_ok
 xpass gate pgate force_hi s3 s3_n drive_en drive_en_n ok ok_n limit ibias vddl vdh 0 pomir_pass
 xmirror force_lo imeas ibias vdh 0 pomir_mirror
-vsg vdh gate 1.5 ac 1
+* The gate ramps over 10 ms, slow enough to read as a DC sweep. A DC sweep of this
+* deck fails Newton at every point and falls back to gmin stepping, 15 times the cost.
+vsg vdh gate dc 1.5 pwl(0 0.6 10m 2.6) ac 1
 
 * RTD with its force wires, and the IMEAS sense resistor
 rwire_force_hi force_hi rtd_hi 1
@@ -37,7 +39,7 @@ vscale scale 0 31.25
 
 .control
 * Sweep the gate over the whole current range
-dc vsg 0.6 2.6 0.02
+tran 10u 10m
 let irtd = v(force_hi) - v(rtd_hi)
 let imeas_a = (v(vdh) - v(imeas)) / 1000
 let gate_v = v(pgate)
@@ -45,7 +47,8 @@ let vb = v(force_lo)
 wrdata drive_sweep.txt irtd imeas_a gate_v vb
 
 * Set the gate for VTG across the RTD and take the mirror's noise there
-meas dc vsg_target find v-sweep when irtd=irtd_target
+meas tran time_target when irtd=irtd_target
+let vsg_target = 0.6 + 2.0 * time_target / 10m
 alter vsg dc = $&vsg_target
 op
 let scale_value = (v(vdh) - v(imeas)) / (v(force_hi) - v(rtd_hi))
