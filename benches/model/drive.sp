@@ -23,7 +23,7 @@ xok vddl ok ok_n vdh_ok vdh 0 pomir_supply_ok
 xpass gate pgate force_hi s3 s3_n drive_en drive_en_n ok ok_n limit ibias vddl vdh 0 pomir_pass
 xmirror force_lo imeas ibias vdh 0 pomir_mirror
 * The gate ramps over 10 ms, slow enough to read as a DC sweep. A DC sweep of this
-* deck fails Newton at every point and falls back to gmin stepping, 15 times the cost.
+* deck fails Newton at every point and falls back to gmin stepping, about ten times the cost.
 vsg vdh gate dc 1.5 pwl(0 0.6 10m 2.6) ac 1
 
 * RTD with its force wires, and the IMEAS sense resistor
