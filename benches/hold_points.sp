@@ -17,7 +17,7 @@ set cb_held = $&held
 set cb_pin = $cb_held
 
 * Drive in M3 with both pinned, each pin trimmed until its node sits at the held value
-* Leakage at 105 C needs the pin a few volts away from the node, hence the many steps.
+* Leakage at 105 C needs the pin a few volts away from the node, hence up to 12 steps.
 alterparam mode=3
 reset
 set ca_pin = $ca_held
@@ -26,10 +26,18 @@ repeat 12
   alter vpin_ca dc = $ca_pin
   alter vpin_cb dc = $cb_pin
   op
+  set ca_used = $ca_pin
+  set cb_used = $cb_pin
   let pin = $ca_pin + ($ca_held - v(xdut.ca))
   set ca_pin = $&pin
   let pin = $cb_pin + ($cb_held - v(xdut.cb))
   set cb_pin = $&pin
+
+  * Stop once neither pin moves. The pins are kept to six digits, so they settle within a few steps,
+  * and every further step would solve the same point again.
+  if ($ca_pin eq $ca_used) and ($cb_pin eq $cb_used)
+    break
+  end
 end
 
 * Refuse an M3 point that does not regulate

@@ -16,9 +16,10 @@ vpin_cb pin_cb 0 {vdd - 1.1}
 rpin_cb pin_cb xdut.cb 1T
 
 .control
-* Where Newton, gmin and source stepping all fail, settle the circuit in a 500 us transient instead,
-* long enough for the calibration loops to integrate onto CA and CB.
-optran 1 1 1 1u 500u 0
+* Switch off ngspice's transient fallback. It is on by default, runs 10 us and passes on whatever
+* state it reached as the operating point. With it off, a point that fails to converge voids the run.
+optran 1 1 1 0 0 0
+
 * M1 loop through the IA trim share
 op
 let held = v(xdut.ca)

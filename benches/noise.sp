@@ -14,13 +14,19 @@ rpin_ca pin_ca xdut.ca 1T noisy=0
 vpin_cb pin_cb 0 {vdd - 1.1}
 rpin_cb pin_cb xdut.cb 1T noisy=0
 
-* Leakage alone holds CA and CB, so gmin must sit well below the 1 TOhm pins.
+* With S3 open in M1 and M2 the pass gate sees only leakage below gmin, so those points fail to
+* converge at some corners (ss, -40 C among them) unless it is pinned as well. In M3 the OTA
+* outdrives the pin by far.
+vpin_gate pin_gate 0 {vdd - 1.3}
+rpin_gate pin_gate xdut.pgate 1T noisy=0
+
+* Leakage alone holds CA, CB and the pass gate, so gmin must sit well below the 1 TOhm pins.
 .option gmin=1e-15
 
 .control
-* Where Newton, gmin and source stepping all fail, settle the circuit in a 500 us transient instead,
-* long enough for the calibration loops to integrate onto CA and CB.
-optran 1 1 1 1u 500u 0
+* Switch off ngspice's transient fallback. It is on by default, runs 10 us and passes on whatever
+* state it reached as the operating point. With it off, a point that fails to converge voids the run.
+optran 1 1 1 0 0 0
 .include hold_points.sp
 let imeas_dc = (v(vdh) - v(imeas)) / 1000
 let r_read = vtg_value / (32 * imeas_dc)

@@ -22,9 +22,9 @@ rpin_gate pin_gate xdut.pgate 1T
 .option gmin=1e-15
 
 .control
-* Where Newton, gmin and source stepping all fail, settle the circuit in a 500 us transient instead,
-* long enough for the calibration loops to integrate onto CA and CB.
-optran 1 1 1 1u 500u 0
+* Switch off ngspice's transient fallback. It is on by default, runs 10 us and passes on whatever
+* state it reached as the operating point. With it off, a point that fails to converge voids the run.
+optran 1 1 1 0 0 0
 .include hold_points.sp
 set gate_held = $&gate_v
 
