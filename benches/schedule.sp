@@ -1,7 +1,7 @@
 * POMIR frame schedule at 250 kHz
 
 * Sequencer counts, as in rtl/pomir_sequencer.sv
-.param start_a=38 start_b=63 cal=25 gap=2 drive=194 settle_start=20 settle=5
+.param start_a=25 start_b=55 cal=25 gap=2 drive=194 settle_start=25 settle=5
 .param clock_period=4u
 
 * Start frame from the reset release at 38 us

@@ -4,13 +4,13 @@
 module pomir_sequencer_tb;
 
     // Expected timing in clock cycles
-    localparam int START_A      = 38;
-    localparam int START_B      = 63;
+    localparam int START_A      = 25;
+    localparam int START_B      = 55;
     localparam int CAL          = 25;
     localparam int GAP          = 2;
     localparam int DRIVE        = 194;
     localparam int FRAME        = 250;
-    localparam int SETTLE_START = 20;
+    localparam int SETTLE_START = 25;
     localparam int SETTLE       = 5;
     localparam int LIMIT_BLANK  = 3;
     localparam int HICCUP       = 63 * FRAME;
