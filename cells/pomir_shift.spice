@@ -7,12 +7,15 @@ xrb rb_top rb_bot vss sky130_fd_pr__res_high_po w=1 l=306.8 $ 100 kOhm, same as 
 xrap vref1 coarse vss sky130_fd_pr__res_high_po w=1 l=153.4 $ RA/2 into 10 units, so the input side adds little noise
 
 * Cascode bias for the IA sink
-* The sink's degeneration drop follows VREF1, so RX adds a share of VREF1 to the 5 uA in RY. The cascode source
-* then sits about 0.12 V above the drop at every VTG, and the sink fits INP's lowest M3 level at ff, 105 C.
-xmbp vcn ibias vdh vdh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA copy of ibias
-xmbn1 vcn vcn vcs vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ density of the cascode
-xrx vref1 vcs vss sky130_fd_pr__res_high_po w=1 l=1300 $ 424 kOhm, RY/RX near RCO/RA
-xry vcs vss vss sky130_fd_pr__res_high_po w=1 l=73.6 $ 24 kOhm
+* An amplifier drives the cascode's gate so that the output units' drains sit 0.2 V (RBR) above the diode
+* side's degeneration drop. The output units then stay saturated, and the sink keeps hundreds of megohms with
+* the cascode at only 0.12 V, at INP's lowest M3 level (ff, 105 C, VTG 3.5 V, 160 Ohm).
+xmbt boost_tail ibias vdh vdh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA tail, copy of ibias
+xrbr boost_tail boost_ref vss sky130_fd_pr__res_high_po w=1 l=245 $ 80 kOhm, 0.2 V at half the tail
+xmbr boost_mirror coarse_sd boost_ref vdh sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ senses the drop, wells on VDH for room above the cascode gate
+xmbi vcn coarse_c boost_tail vdh sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ senses the output units' drains
+xmbd boost_mirror boost_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, long to keep its noise off INP
+xmbl vcn boost_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ loop gain near 40 dB, 65 deg or more at up to 1.8 MHz
 
 * IA sink: the replica's current, 4:10, plus the trim share folded into its input
 * Degeneration sets the sink's white noise near 4kT/RCO, well below the shot noise of a bare mirror.
@@ -26,12 +29,12 @@ xmcd7 coarse coarse coarse_sd vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4
 xmcd8 coarse coarse coarse_sd vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xmcd9 coarse coarse coarse_sd vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xmcd10 coarse coarse coarse_sd vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xrcd coarse_sd vss vss sky130_fd_pr__res_high_po w=1 l=7.4 $ 2.4 kOhm, 4/10 of RCO, same drop
+xrcd coarse_sd vss vss sky130_fd_pr__res_high_po w=1 l=7.8 $ 2.5 kOhm, 4/10 of RCO, same drop
 xmco1 coarse_c coarse coarse_so vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ four output units
 xmco2 coarse_c coarse coarse_so vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xmco3 coarse_c coarse coarse_so vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xmco4 coarse_c coarse coarse_so vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xrco coarse_so vss vss sky130_fd_pr__res_high_po w=1 l=18.4 $ 6 kOhm, 0.25 V at VTG 3.5 V, leaves 0.3 V for main device and cascode
+xrco coarse_so vss vss sky130_fd_pr__res_high_po w=1 l=19.4 $ 6.3 kOhm, 0.26 V at VTG 3.5 V, 5 % above 6 kOhm for the noise that saturated units pass
 xmcc inp vcn coarse_c vss sky130_fd_pr__nfet_g5v0d10v5 w=640 l=1 ad=185.6 as=185.6 pd=1280.6 ps=1280.6 $ cascode, weak inversion for a small saturation voltage
 
 * Held trim share of IA, folded into the replica's diode
