@@ -5,6 +5,7 @@
 + tmux_en tmux_en_n t0 t0_n t1 t1_n t2 t2_n t3 t3_n out_ota out
 xok vddl ok ok_n vdh_ok vdh vss pomir_supply_ok
 xota inp inn out_ota ibias vdh vss pomir_ota
+xaid inp inn out_ota ibias phi1 phi1_n phi2 phi2_n s3 s3_n ok ok_n vdh vss pomir_start_aid
 xshift vref1 ra_top inp rb_top rb_bot out ca cb phi1 phi1_n phi2 phi2_n ibias ok ok_n vdh vss pomir_shift
 xmux vref1 vref2 vref3 sense_hi sense_lo ra_top rb_top rb_bot inn phi12 phi12_n phi3 phi3_n ref3 ref3_n phi23 phi23_n ok ok_n vdh vss pomir_mode_mux
 xpass out pgate force_hi s3 s3_n drive_en drive_en_n ok ok_n limit ibias vddl vdh vss pomir_pass

@@ -1,7 +1,7 @@
 * POMIR frame schedule at 250 kHz
 
 * Sequencer counts, as in rtl/pomir_sequencer.sv
-.param start_a=25 start_b=55 cal=25 gap=2 drive=194 settle_start=25 settle=5
+.param start_a=25 start_b=30 cal=25 gap=2 drive=194 settle_start=26 settle=5
 .param clock_period=4u
 
 * Start frame from the reset release at 38 us
@@ -18,5 +18,5 @@
 .param t_m3_next={t_m3_end + (2 * cal + 3 * gap) * clock_period}
 .param t_valid_next={t_m3_next + settle * clock_period}
 
-* Readings 99.5 us into the first M3
-.param t_read={t_m3 + 99.5u}
+* Readings 19.5 us after valid rises in the first M3
+.param t_read={t_valid + 19.5u}

@@ -14,8 +14,8 @@ from . import kit, measure, ngspice, rawfile, schedule
 from .sim import BUILD
 
 LIMITS = ngspice.ROOT / "signoff" / "pomir.limits.toml"
-# Fault from 115.5 us into the first M3 for 100 us, then 100 us of recovery
-FAULT_ON = round(schedule.read()["t_m3"] + 115.5e-6, 9)
+# Fault from 20.5 us after valid rises in the first M3 for 100 us, then 100 us of recovery
+FAULT_ON = round(schedule.read()["t_valid"] + 20.5e-6, 9)
 FAULT_OFF = FAULT_ON + 100e-6
 STOP = FAULT_OFF + 100e-6
 MOST_RUNS = 2
@@ -144,7 +144,7 @@ def figures(waves, fault, vtg, rtd):
         current = measure.value_at(seconds, vdut, before) / rtd
     peak, average = window_power(seconds, power, FAULT_ON, FAULT_OFF)
     after = measure.value_at(seconds, vdut, STOP - 1e-6)
-    delay = valid_delay(seconds, limit, valid, FAULT_ON) if fault in ("force_hi_short", "rtd_short") else None
+    delay = valid_delay(seconds, limit, valid, FAULT_ON - 1e-6) if fault in ("force_hi_short", "rtd_short") else None
     return {
         "current_ma": current * 1e3,
         "vdut_fault_v": measure.value_at(seconds, vdut, before),

@@ -2,11 +2,11 @@
 
 module pomir_sequencer #(
     parameter int CAL_START_A   = 25,
-    parameter int CAL_START_B   = 55,
+    parameter int CAL_START_B   = 30,
     parameter int CAL           = 25,
     parameter int GAP           = 2,
     parameter int DRIVE         = 194,
-    parameter int SETTLE_START  = 25,
+    parameter int SETTLE_START  = 26,
     parameter int SETTLE        = 5,
     parameter int LIMIT_BLANK   = 3,
     parameter int HICCUP_FRAMES = 63

@@ -5,12 +5,12 @@ module pomir_sequencer_tb;
 
     // Expected timing in clock cycles
     localparam int START_A      = 25;
-    localparam int START_B      = 55;
+    localparam int START_B      = 30;
     localparam int CAL          = 25;
     localparam int GAP          = 2;
     localparam int DRIVE        = 194;
     localparam int FRAME        = 250;
-    localparam int SETTLE_START = 25;
+    localparam int SETTLE_START = 26;
     localparam int SETTLE       = 5;
     localparam int LIMIT_BLANK  = 3;
     localparam int HICCUP       = 63 * FRAME;

@@ -12,7 +12,7 @@ def test_the_decks_schedule_matches_the_sequencer():
     assert period == pytest.approx(4e-6)
     assert frame["t_m2"] - frame["t_m1_end"] == pytest.approx(frame["gap"] * period)
     assert frame["t_m3_next"] - frame["t_m3"] == pytest.approx(250 * period)
-    assert frame["t_read"] - frame["t_m3"] == pytest.approx(99.5e-6)
+    assert frame["t_read"] - frame["t_valid"] == pytest.approx(19.5e-6)
 
 
 def test_times_are_read_with_their_suffixes(tmp_path):
