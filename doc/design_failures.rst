@@ -285,3 +285,58 @@ S3 and the multiplexers switch. ngspice had rejected a step after Icarus had run
 past its clock edge, and the shim can't go back. The same deck ran clean with KLU
 alone and with neither change, but again stopped with the longer step alone, so
 the decks keep the 0.1 us step that ``.tran 0.1u`` sets.
+
+Start frame's M2 spent 100 us slewing
+-------------------------------------
+
+At 1 MHz the start frame's M2 needed 222 of its 250 cycles at ss, 4.75 V, -40 C,
+and about 100 us of that did not depend on MP1's degeneration. A saved-node run of
+the cycle bench at ss_cold (250 kHz, M2 of 63 cycles, schematic with the extracted
+mirror) shows why. When M2 starts, the OTA output, CB and the pass gate all sit at
+VDH and INP - INN is -183 mV, so the degenerated pair sinks only 1.6 to 1.8 uA and
+CB falls by about 10 mV/us. MP1 reaches 0.1 uA only 111 us into M2, after CB has
+moved 1.18 V, and a linear approach with a time constant of about 13 us (C3 is in the
+loop) follows, so M2 came within 0.1 mV after 55.6 cycles. M1 is different: with CA
+at 0 V the input is +734 mV, the OTA gives its full 7 uA, and most of M1's 25.9
+cycles is the linear approach from a large error.
+
+Fix: a slew aid (``cells/pomir_start_aid.spice``) adds output current only while
+INP - INN lies outside a window of about -14 to +46 mV, pushing in M1 and pulling in
+the start frame's M2. M1 now settles in 14.4 cycles and M2 in 22.7 at ss_cold. The
+window's lower edge needed own-well PMOS cut-offs, because at ff_hot the leakage of
+the aid's mirror diodes moved M1's balance by 0.31 mV inside the window. Three
+windows were tried before the kept one, and none brought the phases to 20 cycles
+with 30 % margin, since the linear approach from the window's edge remains (the
+settling figures are in ``doc/startup.rst``).
+
+Static error grew with VTG at ff_hot
+------------------------------------
+
+The degenerated IA sink's output units sat at a drain-source voltage of 0.124 V
+against a saturation voltage of 0.129 V at ff_hot, VTG 3.5 V, so the sink's output
+resistance between INP's M1 level (0.717 V) and its lowest M3 level (0.603 V) was
+only 4.7 MOhm. IA then differed between M1 and M3, and |VDUT - VTG| reached 2.20 mV
+(CI run of 528971a), against the error budget's 1.5 mV.
+
+Fix: an amplifier on the cascode's gate holds the output units' drains 0.2 V above
+the replica diodes' degeneration node, so they stay saturated down to 0.12 V across
+the cascode. The sink's output resistance at ff_hot, VTG 3.5 V rose to 1.2 GOhm, and
+the cycle bench gave 0.63 mV there (``signoff sim ... cycle --corner ff_hot --at
+vtg=3.5``, schematic with the extracted mirror, commit adfd045). RCO and RCD rose by
+5 % to keep the noise that each M2 freezes at its former level. VREF3 stays at
+0.7 V. ss_cold at VTG 3.5 V stays above the 1 mV aim (1.14 mV), set by the replica
+current of RA' through the board's 10 Ohm on VREF1 and the OTA's input shift
+between M2 and M3.
+
+Droop row's rise since d5c7fb4
+------------------------------
+
+The droop row rose from 0.015 to 0.020 mV at ss, 105 C between d5c7fb4 and the
+commit before the sink's amplifier (schematic mirror, the droop bench of each commit
+with its hold nodes saved). No leakage rose: CA leaks 2.45 pA and CB 0.12 pA at both
+commits. Over the 1 ms hold CA falls about 62 uV and CB rises about 33 uV, and the
+droop is the difference of their effects on VDUT. MP1's 10 kOhm degeneration cut
+CB's gain to VDUT from 1.54 to 1.28, so CB's rise cancels less of CA's fall. Most of
+CB's rise comes from ngspice's default gmin of 1e-12 S on the floating hold node,
+since with gmin at 1e-15 S CB moves 1 uV. The droop bench keeps the default gmin, so
+its figure is pessimistic.

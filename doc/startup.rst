@@ -60,22 +60,22 @@ synchroniser's output, so a drop of either input resets the sequencer at once
 later on a clock edge. Every output still comes from a flop. The d_cosim wrapper
 takes one input vector, ``{clk, rst_n, vdh_ok}``, and ``benches/power_up.sp`` brings
 ``vdh_ok`` in through a kit buffer and the input bridge. The bench releases ``rst_n``
-at 38 us, so the first frame starts on the clock at 40.5 us.
+at 38 us, and with the 250 kHz clock phi1 rises on the fourth clock edge after, at 53 us.
 
-The start frame gives its 400 calibration cycles to M1 and M2 as 150 and 250 cycles
-(``CAL_START_A`` and ``CAL_START_B``). At ss, VDH 4.75 V, -40 C the OTA needs about
-150 us to slew CB and C3 down from VDH before the M2 loop settles, and with 200
-cycles each INP - INN came within 0.1 mV of its final value only 5.8 us before M2
-ended. With 150 and 250 cycles M1 settles to 0.1 mV 39.8 us before its end and M2
-45.8 us before its end. The first M3 starts at the same time as before, so no
-bench's measurement times move except the M1 residue in ``benches/cycle.sp``.
+The start frame holds M1 for 25 cycles and M2 for 30 (``CAL_START_A`` and
+``CAL_START_B``), and valid rises 26 cycles into the first M3 (``SETTLE_START``). Each
+count is 1.3 times or more the cycles that its phase needs to settle within 0.1 mV at
+its slowest case: M1 18.4 cycles at ff_hot, VTG 1.0 V, M2 22.7 cycles at ss_cold and
+the first M3 19.4 cycles at ss_cold, VTG 3.5 V (cycle bench with the slew aid, raw files
+read by hand, schematic with the extracted mirror). ``doc/design_failures.rst`` gives
+the reason for the slew aid.
 
 Start-up runs
 -------------
 
 You run the cycle-bench cases with ``make findings CORNER=tt VDH=5.0 TEMP=27``, or one
 case with ``build/venv/bin/python -m pomir.findings --corner tt CASE``. A case fails
-unless a start frame of 150 and 250 cycles runs after its event and VDUT lies within
+unless a start frame of 25 and 30 cycles runs after its event and VDUT lies within
 3 mV of VTG as valid rises and at the end of the run.
 
 The runs below were made at tt, VDH 5.0 V, 27 C, VTG 2.5 V and 128 Ohm.

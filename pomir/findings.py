@@ -127,7 +127,8 @@ def case_deck(name, corner, temp, parameters, folder, seed=None):
         return ngspice.compose(f"../tests/cases/{name}", corner, temp, parameters, seed=seed, folder=folder)
     words, stop, after, quiet = CASES[name]
     deck = ngspice.compose("cycle", corner, temp, parameters, seed=seed, folder=folder)
-    deck = _replace(variant(deck, name), TRAN, f".tran 0.1u {stop}")
+    # End the run just past the reading, since a measure at the last time point can fall outside the run
+    deck = _replace(variant(deck, name), TRAN, f".tran 0.1u {{{stop.strip('{}')} + 0.5u}}")
     checks = CHECKS.replace("{stop}", stop).replace("{quiet}", quiet)
     if after is not None:
         checks += FRAME.replace("{after}", after)

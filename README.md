@@ -106,17 +106,18 @@ the first M3 begins.
 
 VTG is set by the references, VTG = VREF1 - VREF2, with VREF2 = 0.9 V and
 VREF3 = 0.7 V. The sequencer is held in reset while rst_n or vdh_ok is low, and
-leaves it two clocks after both are high. It then runs a start frame with M1 of
-150 cycles and M2 of 250, then regular frames of 1000 cycles:
+leaves it two clocks after both are high. The clock is 250 kHz. The sequencer runs a
+start frame with M1 of 25 cycles and M2 of 30, then regular frames of 250 cycles
+(1 ms):
 
-| Mode | Cycles | Closed | Pass gate |
-|---|---|---|---|
-| M1 | 100 (150 in the start frame) | RA top to VREF1, RB top to VREF2, INN to VREF3, SA | held on C3 |
-| gap | 2 | RA top to VREF1, RB top to VREF2, INN to VREF3 | held on C3 |
-| M2 | 100 (250 in the start frame) | RA top to VREF1, RB top to VREF2, INN to RB, SB | held on C3 (driven by the OTA in the start frame) |
-| gap | 2 | RA top to VREF1, RB top to VREF2, INN to RB | held on C3 |
-| M3 | 794 | RA top to sense_hi, RB top to sense_lo, INN to RB, S3 | driven by the OTA |
-| gap | 2 | RA top to VREF1, RB top to VREF2, INN to RB in the first cycle and to VREF3 in the second | held on C3 |
+| Mode | Cycles | Time | Closed | Pass gate |
+|---|---|---|---|---|
+| M1 | 25 (25 in the start frame) | 100 us | RA top to VREF1, RB top to VREF2, INN to VREF3, SA | held on C3 |
+| gap | 2 | 8 us | RA top to VREF1, RB top to VREF2, INN to VREF3 | held on C3 |
+| M2 | 25 (30 in the start frame) | 100 us (120 us) | RA top to VREF1, RB top to VREF2, INN to RB, SB | held on C3 (driven by the OTA in the start frame) |
+| gap | 2 | 8 us | RA top to VREF1, RB top to VREF2, INN to RB | held on C3 |
+| M3 | 194 | 776 us | RA top to sense_hi, RB top to sense_lo, INN to RB, S3 | driven by the OTA |
+| gap | 2 | 8 us | RA top to VREF1, RB top to VREF2, INN to RB in the first cycle and to VREF3 in the second | held on C3 |
 
 No multiplexer node is left open in a gap, because an open RA top lets the IA sink
 pull INP toward ground. The resistor tops move between the references and the sense
@@ -126,7 +127,17 @@ C3 would keep. INN has its own VREF3 control (ref3), apart from SA's phi1. In re
 every switch is open, and through the hiccup the nodes stay on the references.
 
 IMEAS equals VTG/(32 R) only in M3, so you must sample it only while valid is high.
-valid rises 20 cycles into M3, and 80 cycles into the first M3 after reset.
+valid rises 5 cycles (20 us) into M3, and 26 cycles (104 us) into the first M3 after
+reset. The limit flag clears valid at once, without waiting for the clock: in the
+wire-fault runs valid fell 2.9 to 3.2 ns after the flag rose (`make wire-faults` at
+tt, schematic, commit 34c5dd1).
+
+The start frame has a slew aid (`cells/pomir_start_aid.spice`). An undegenerated
+PMOS pair senses INP - INN, and only the part of its current beyond a fixed share of
+its 20 uA tail reaches the OTA output, pushed in during M1 and pulled out during the
+start frame's M2. The aid is silent while INP - INN lies between about -14 and +46 mV,
+which holds the OTA's balance at every corner and mismatch sample, so the held
+gates keep the same law in every frame and no switch touches a hold node.
 
 ## Protection and start-up
 
@@ -135,7 +146,7 @@ voltage, limits the drive current to 60 to 90 mA. Above the limit a clamp source
 current into the pass gate toward VDH, and the flag limit rises at the VDDL level
 from about 62 to 68 mA with force_hi at ground. A short dissipates 0.27 to 0.39 W
 in the pass device (`doc/wire_faults.rst`). When the flag is seen on every cycle of
-an M3 after its first 10, the sequencer follows that M3 with a hiccup of 63 frames
+an M3 after its first 3, the sequencer follows that M3 with a hiccup of 63 frames
 with drive_en low and then a start frame, so a lasting short draws the limit for
 1 ms in every 64. 1 kOhm on chip joins force_hi to sense_hi
 and force_lo to sense_lo, so an open sense wire falls back to two-wire sensing.
@@ -167,7 +178,7 @@ The sequencer (`rtl/pomir_sequencer.sv`) runs at VDDL:
 
 | Pin | Direction | Description |
 |---|---|---|
-| clk | in | 1 MHz clock |
+| clk | in | 250 kHz clock, 2 ns edges |
 | rst_n | in | Reset, low active; released two clocks after both rst_n and vdh_ok are high |
 | vdh_ok, limit | in | From POMIR, each through a two-flop synchroniser |
 | step_mode | in | Production test: holds M1, M2 and M3 until a step pulse |
