@@ -50,25 +50,25 @@ Of the 60 judged figures, 0 missed their rows.
    * - slow_cold_high
      - loop_cal
      - pm_a_deg
-     - 87.49
+     - 87.67
      - at least 45
      - pass
    * - slow_cold_high
      - loop_cal
      - pm_b_deg
-     - 86.62
+     - 87.29
      - at least 45
      - pass
    * - slow_cold_high
      - loop_drive
      - pm_deg
-     - 73.75
+     - 73.32
      - at least 55
      - pass
    * - slow_cold_high
      - noise
      - r_noise_mohm
-     - 2.152
+     - 2.147
      - at most 4
      - pass
    * - slow_cold_high
@@ -92,13 +92,13 @@ Of the 60 judged figures, 0 missed their rows.
    * - slow_cold_high
      - cycle
      - vdut_error_mv
-     - 0.5835
+     - 0.5703
      - at most 3
      - pass
    * - slow_cold_high
      - cycle
      - vdut_valid_error_mv
-     - 0.584
+     - 0.5706
      - at most 3
      - pass
    * - fast_hot_low
@@ -116,25 +116,25 @@ Of the 60 judged figures, 0 missed their rows.
    * - fast_hot_low
      - loop_cal
      - pm_a_deg
-     - 87.02
+     - 87.22
      - at least 45
      - pass
    * - fast_hot_low
      - loop_cal
      - pm_b_deg
-     - 86.11
+     - 86.7
      - at least 45
      - pass
    * - fast_hot_low
      - loop_drive
      - pm_deg
-     - 68.38
+     - 65.75
      - at least 55
      - pass
    * - fast_hot_low
      - noise
      - r_noise_mohm
-     - 1.839
+     - 1.747
      - at most 4
      - pass
    * - fast_hot_low
@@ -158,13 +158,13 @@ Of the 60 judged figures, 0 missed their rows.
    * - fast_hot_low
      - cycle
      - vdut_error_mv
-     - 1.377
+     - 0.4605
      - at most 3
      - pass
    * - fast_hot_low
      - cycle
      - vdut_valid_error_mv
-     - 1.376
+     - 0.4599
      - at most 3
      - pass
    * - ff_slow_passives
@@ -182,25 +182,25 @@ Of the 60 judged figures, 0 missed their rows.
    * - ff_slow_passives
      - loop_cal
      - pm_a_deg
-     - 87.55
+     - 87.76
      - at least 45
      - pass
    * - ff_slow_passives
      - loop_cal
      - pm_b_deg
-     - 86.67
+     - 87.29
      - at least 45
      - pass
    * - ff_slow_passives
      - loop_drive
      - pm_deg
-     - 74.4
+     - 72.85
      - at least 55
      - pass
    * - ff_slow_passives
      - noise
      - r_noise_mohm
-     - 1.991
+     - 1.981
      - at most 4
      - pass
    * - ff_slow_passives
@@ -224,13 +224,13 @@ Of the 60 judged figures, 0 missed their rows.
    * - ff_slow_passives
      - cycle
      - vdut_error_mv
-     - 0.5463
+     - 0.4346
      - at most 3
      - pass
    * - ff_slow_passives
      - cycle
      - vdut_valid_error_mv
-     - 0.5461
+     - 0.4342
      - at most 3
      - pass
    * - ss_fast_passives
@@ -248,25 +248,25 @@ Of the 60 judged figures, 0 missed their rows.
    * - ss_fast_passives
      - loop_cal
      - pm_a_deg
-     - 86.79
+     - 87.07
      - at least 45
      - pass
    * - ss_fast_passives
      - loop_cal
      - pm_b_deg
-     - 86.1
+     - 86.73
      - at least 45
      - pass
    * - ss_fast_passives
      - loop_drive
      - pm_deg
-     - 67.86
+     - 67.21
      - at least 55
      - pass
    * - ss_fast_passives
      - noise
      - r_noise_mohm
-     - 1.888
+     - 1.869
      - at most 4
      - pass
    * - ss_fast_passives
@@ -290,13 +290,13 @@ Of the 60 judged figures, 0 missed their rows.
    * - ss_fast_passives
      - cycle
      - vdut_error_mv
-     - 0.6744
+     - 0.6146
      - at most 3
      - pass
    * - ss_fast_passives
      - cycle
      - vdut_valid_error_mv
-     - 0.6747
+     - 0.6147
      - at most 3
      - pass
    * - sf
@@ -314,25 +314,25 @@ Of the 60 judged figures, 0 missed their rows.
    * - sf
      - loop_cal
      - pm_a_deg
-     - 87.23
+     - 87.5
      - at least 45
      - pass
    * - sf
      - loop_cal
      - pm_b_deg
-     - 86.44
+     - 87.05
      - at least 45
      - pass
    * - sf
      - loop_drive
      - pm_deg
-     - 71.39
+     - 69.72
      - at least 55
      - pass
    * - sf
      - noise
      - r_noise_mohm
-     - 1.93
+     - 1.911
      - at most 4
      - pass
    * - sf
@@ -356,13 +356,13 @@ Of the 60 judged figures, 0 missed their rows.
    * - sf
      - cycle
      - vdut_error_mv
-     - 0.7157
+     - 0.4906
      - at most 3
      - pass
    * - sf
      - cycle
      - vdut_valid_error_mv
-     - 0.7156
+     - 0.4901
      - at most 3
      - pass
    * - fs
@@ -380,25 +380,25 @@ Of the 60 judged figures, 0 missed their rows.
    * - fs
      - loop_cal
      - pm_a_deg
-     - 87.12
+     - 87.4
      - at least 45
      - pass
    * - fs
      - loop_cal
      - pm_b_deg
-     - 86.34
+     - 86.98
      - at least 45
      - pass
    * - fs
      - loop_drive
      - pm_deg
-     - 71.23
+     - 70.89
      - at least 55
      - pass
    * - fs
      - noise
      - r_noise_mohm
-     - 1.932
+     - 1.913
      - at most 4
      - pass
    * - fs
@@ -422,12 +422,12 @@ Of the 60 judged figures, 0 missed their rows.
    * - fs
      - cycle
      - vdut_error_mv
-     - 0.5123
+     - 0.5191
      - at most 3
      - pass
    * - fs
      - cycle
      - vdut_valid_error_mv
-     - 0.5126
+     - 0.5192
      - at most 3
      - pass

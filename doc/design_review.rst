@@ -303,3 +303,62 @@ plan's gap table.
        The kicks remain at the S3 edges, outside the hold and with valid low:
        40.1 and 30.5 mV for about 2.5 ns at tt in the frame plot of ``make
        plots`` (``doc/design_failures.rst``).
+
+Findings on the clock and the start frame
+-----------------------------------------
+
+The plan's clock dropped to 250 kHz and its start frame gained a slew aid. A
+reviewer with no part in those changes worked the cases below through them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - A start-frame M2 of 15 cycles at ss, -40 C, 4.75 V. CB starts at VDH with
+       MP1 off, and the OTA gives about 1.9 uA into CB, C3 and the pass gate, so
+       MP1 conducts only after about 110 us.
+     - Blocks the function at ss_cold after every reset, hiccup and VDH dip
+     - A slew aid in the OTA's output (``cells/pomir_start_aid.spice``) that acts
+       only outside a window of about -14 to +46 mV of INP - INN. M1 of 25, M2 of
+       30 and valid 26 cycles into the first M3, each at least 1.3 times its
+       slowest settling to 0.1 mV. Three attempts at the aid did not bring the
+       phases to 20 cycles, so they are sized from the settling
+       (``doc/startup.rst``).
+     - Rows function and accuracy_range at ss_cold. The cycle bench prints the
+       residue of the start frame's M1 and M2 (cal_a_residue_mv and
+       cal_b_residue_mv). ``make findings`` case vdh_dip at tt: a VDH dip to 3.5 V
+       in the first M3 runs the start frame again.
+   * - 25
+     - A degeneration under MP1 that the start frame bypasses changes the current
+       that the same held CB gives, so INN moves by about 125 mV when it opens.
+     - Blocks the function, or corrupts the trim
+     - No bias or degeneration changes between frames. The aid's push half acts in
+       every M1 and its pull half only in the start frame's M2, and both are silent
+       near balance. MP1 stays on 10 kOhm in every frame.
+     - Rows frame_hold and function at every corner. ``make tester`` was not rerun
+       with the aid.
+   * - 26
+     - At 250 kHz a simulated microsecond costs about 20 time points, so without a
+       shorter start frame the CI estimate had no margin.
+     - Misses the CI aim, and can hit the 120-minute stop
+     - The cycle deck was measured with ``.options acct`` before and after each
+       change. The noise and loop_drive decks find their operating points without
+       ngspice's transient fallback, and the model's drive sweep became a slow gate
+       ramp. The power and model decks still run the start frame.
+     - The cycle deck's time points, the per-bench table in the README and
+       ``doc/ci_time.rst``.
+   * - 27
+     - A short in M3 at 250 kHz. A synchronised valid falls only on the third clock
+       edge after the limit flag, 8 to 12 us later.
+     - Misleads the user's measurement during a fault
+     - The limit flag clears the valid flop asynchronously, so valid still comes
+       from a flop.
+     - The logic bench checks valid 1 ns after every rise of the flag. ``make
+       wire-faults`` at tt (commit 34c5dd1, schematic): valid fell 3.2 ns after the
+       flag with the RTD shorted and 2.9 ns with force_hi shorted.
