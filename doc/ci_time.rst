@@ -97,6 +97,60 @@ The same deck with the schematic mirror took 169 s. With the longer step dropped
 frame run at ss_cold took 568 s with KLU, against 691 s with the longer step alone,
 run side by side.
 
+The 250 kHz clock and the short start frame
+------------------------------------------
+
+Each pair below ran at the same moment at tt, VTG 2.5 V, 128 Ohm, from the deck
+that ``signoff sim signoff/pomir.toml cycle --corner tt --samples 0 --at vtg=2.5``
+composes (schematic blocks), with ``.options acct`` in the deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Change
+     - Before
+     - After
+     - Outcome
+   * - Clock from 1 MHz to 250 kHz, the start frame kept at the same times (38
+       and 63 cycles), ba85e45 against 9e4e989
+     - 31,425 points, 134,070 iterations, 188.2 s
+     - 13,294 points, 47,255 iterations, 73.5 s
+     - Kept. VDUT - VTG 0.60846 and 0.60863 mV.
+   * - The slew aid and a start frame of 25, 30 and 26 cycles, with the sink's
+       amplifier, ba85e45 against d0fce7d
+     - 31,425 points, 134,070 iterations, 184.3 s
+     - 9,950 points, 35,411 iterations, 54.2 s
+     - Kept. The aid and the amplifier add 370 equations (4,245 against 3,875),
+       and the run is 404 us long against 546 us. The aim of 8,000 points is
+       missed.
+   * - A longest step of 0.25 us and of 0.5 us against 0.1 us (250 kHz, start
+       frame of 38 and 63 cycles, three runs at once)
+     - 13,294 points, 64.0 s
+     - 10,380 points, 57.4 s at 0.25 us; time reversals at 0.5 us
+     - Dropped. At 0.5 us the d_cosim shim stopped on time reversals at 205, 213
+       and 465 us even at tt, where the modes change. At 0.25 us the run was
+       10 % shorter and clean at tt, too little to risk the other corners.
+   * - The model's drive sweep as a 10 ms gate ramp in place of a 101-point DC
+       sweep (model_range at tt)
+     - 30 to 33 s a sweep, 112 s for the bench
+     - 2 to 4 s a sweep, 25 s for the bench
+     - Kept. The DC sweep fell back to gmin stepping at every point, as the
+       mirror bench once did. range_error_mv 0.088852 against 0.088818, IMEAS
+       610.277 against 610.276 uA, the model's linearity 0.0017 against 0.0015 %.
+   * - The noise, loop_drive, loop_cal and psrr decks without ngspice's transient
+       fallback, the pass gate pinned through 1 TOhm and ngspice-45's own 10 us
+       fallback switched off (``optran 1 1 1 0 0 0``)
+     - noise 17.0 s, loop_drive 124.5 s for its five runs
+     - noise 9.0 s, loop_drive 54.3 s
+     - Kept. Every operating point converges at every corner and row condition.
+       pm_deg, r_noise_mohm and the held CA and CB are unchanged, loop_gain_1hz_db
+       falls by at most 0.006 dB and op_error_mv moves by at most 10 uV.
+
+At 250 kHz about half of a cycle run's points lie at the 0.1 us longest step and
+half within the clock's edges, about 20 points an edge. The power and model decks
+still run the start frame, as the cycle deck does.
+
 Whole CI runs
 -------------
 
@@ -131,14 +185,22 @@ sum is that of every run's own analysis time, as ``make ci-times`` reads it.
      - 89 minutes and 10 of faults
      - 35,687 s
      - SIGNOFF PASS for both configurations
+   * - d0fce7d (250 kHz, the slew aid, the drive ramp, direct operating points)
+     - this one, with nothing else running
+     - 14.5 minutes
+     - 11 minutes, faults included
+     - 3,604 s
+     - SIGNOFF PASS for both configurations
 
-The same decks ran about three times slower on this machine: cycle runs took 689 s
+The runs of ada89e4 and 528971a were on a machine about three times slower than those of 08545e2 and d0fce7d: cycle runs took 689 s
 on average against 222 s, and the frame runs 1633 s against 608 s. On this machine
 a CI run comes within 13 minutes of the 120 that CI allows. The frame runs, each
 about 10 minutes of analysis on the earlier machine and 27 minutes here,
 start only after every cycle run, so they also set the end of the spec check.
 
-Against the aim: KLU cut a whole-circuit run by about 1.4 times in the side-by-side
+At d0fce7d the sum is 33 % of ba85e45's 10,943 s on a machine of the same speed (the cycle deck of ba85e45 took 184 s beside it here, 211 s there), short of the 30 % aimed at, and ``ci_time`` stays in ``signoff/pending``.
+
+Before the 250 kHz clock: KLU cut a whole-circuit run by about 1.4 times in the side-by-side
 runs above, and the mirror bench by 24 times. With the bench counts of CI, that
 cuts the sum of the runs by about 1.5 times against the decks before (estimated
 from those ratios, not from a side-by-side whole CI run), well short of the three

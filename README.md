@@ -24,7 +24,7 @@ SystemVerilog sequencer repeats M1 and M2 every millisecond.
 
 Every figure below comes from one whole run of `signoff run signoff/pomir.toml` and
 `signoff run signoff/pomir_mirror.toml` in the CI run on a clean clone of commit
-528971a, as CI runs them. The sense
+d0fce7d, as CI runs them. The sense
 mirror is drawn, so every run simulates its extracted layout (capacitance only),
 while the other blocks are simulated from their schematics. A figure marked
 schematic and extracted mirror comes from such a run. The corners are those of
@@ -33,35 +33,35 @@ schematic and extracted mirror comes from such a run. The corners are those of
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| \|VDUT - VTG\| 100 us into M3, VTG 2.5 V, 128 Ohm (function) | 3 mV | 0.61 | 0.63 | 1.28 | cycle | schematic, extracted mirror |
-| \|VDUT - VTG\| at VTG 1.0 V (accuracy_range) | 3 mV | 0.14 | 0.19 | 0.067 | cycle | schematic, extracted mirror |
-| \|VDUT - VTG\| at VTG 3.5 V (accuracy_range), limit built | 3 mV | 0.78 | 1.11 | 2.20 | cycle | schematic, extracted mirror |
-| \|VDUT - VTG\| over 16 mismatch samples (accuracy_mismatch) | 3 mV | 0.60 to 0.62 | | | cycle | schematic, extracted mirror |
-| \|VDUT - VTG\| as valid rises (project row valid_settled) | 3 mV | 0.61 | 0.63 | 1.27 | cycle | schematic, extracted mirror |
-| VDUT droop over a 1 ms hold at 105 C | 1 mV | 0.023 | 0.020 | 0.025 | droop | schematic, extracted mirror |
-| Measured-resistance noise, 1 Hz to 1 kHz, estimate from .noise | 4 mOhm | 1.93 | 2.13 | 1.83 | noise | schematic, extracted mirror |
-| Measured-resistance noise with the share that each calibration freezes (project row noise_total) | 4 mOhm | 2.99 | 3.04 | 3.01 | model | model, from the schematic's blocks |
+| \|VDUT - VTG\| 19.5 us after valid rises in the first M3, VTG 2.5 V, 128 Ohm (function) | 3 mV | 0.52 | 0.65 | 0.40 | cycle | schematic, extracted mirror |
+| \|VDUT - VTG\| at VTG 1.0 V (accuracy_range) | 3 mV | 0.070 | 0.19 | 0.35 | cycle | schematic, extracted mirror |
+| \|VDUT - VTG\| at VTG 3.5 V (accuracy_range), limit built | 3 mV | 0.78 | 1.16 | 0.65 | cycle | schematic, extracted mirror |
+| \|VDUT - VTG\| over 16 mismatch samples (accuracy_mismatch) | 3 mV | 0.51 to 0.52 | | | cycle | schematic, extracted mirror |
+| \|VDUT - VTG\| as valid rises (project row valid_settled) | 3 mV | 0.52 | 0.65 | 0.40 | cycle | schematic, extracted mirror |
+| VDUT droop over a 1 ms hold at 105 C | 1 mV | 0.021 | 0.021 | 0.025 | droop | schematic, extracted mirror |
+| Measured-resistance noise, 1 Hz to 1 kHz, estimate from .noise | 4 mOhm | 1.91 | 2.13 | 1.75 | noise | schematic, extracted mirror |
+| Measured-resistance noise with the share that each calibration freezes (project row noise_total) | 4 mOhm | 2.98 | 3.03 | 3.00 | model | model, from the schematic's blocks |
 | Mirror linearity after a one-point trim at 19.5 mA | 0.2 % | 0.0015 | 0.00061 | 0.0042 | mirror | extracted mirror |
 | Mirror linearity over 32 mismatch samples | 0.2 % | 0.070 | | | mirror | extracted mirror |
 | Mirror linearity, the mirror alone (pomir_mirror configuration) | 0.2 % | 0.0020 | 0.0010 | 0.0048 | mirror | extracted mirror |
-| Drive-loop phase margin, worst of 80 and 160 Ohm, VTG 1.0 and 2.5 V | 55 deg | 68.9 | 73.1 | 63.2 | loop_drive | schematic, extracted mirror |
-| Drive-loop phase margin at VTG 3.5 V, 160 Ohm | 55 deg | 77.4 | 87.9 | 68.9 | loop_drive | schematic, extracted mirror |
-| M1 and M2 calibration loop phase margins | 45 deg | 87.2, 87.0 | 87.5, 87.3 | 87.0, 86.7 | loop_cal | schematic, extracted mirror |
-| Share of VDH power in the RTD, VTG 3.5 V, 128 Ohm, VDH 5.25 V | 62 % | 64.0 | 64.0 | 63.9 | power | schematic, extracted mirror |
-| Quiescent power, RTD and IMEAS excluded | 4 mW | 1.19 | | | power | schematic, extracted mirror |
+| Drive-loop phase margin, worst of 80 and 160 Ohm, VTG 1.0 and 2.5 V | 55 deg | 67.8 | 72.6 | 58.3 | loop_drive | schematic, extracted mirror |
+| Drive-loop phase margin at VTG 3.5 V, 160 Ohm | 55 deg | 76.3 | 87.8 | 63.4 | loop_drive | schematic, extracted mirror |
+| M1 and M2 calibration loop phase margins | 45 deg | 87.5, 87.0 | 87.7, 87.3 | 87.3, 86.7 | loop_cal | schematic, extracted mirror |
+| Share of VDH power in the RTD, VTG 3.5 V, 128 Ohm, VDH 5.25 V | 62 % | 64.0 | 63.9 | 63.9 | power | schematic, extracted mirror |
+| Quiescent power, RTD and IMEAS excluded | 4 mW | 1.24 | | | power | schematic, extracted mirror |
 | Pass current with force_hi at 0 V (project rows limit_low, limit_high) | 60 to 90 mA | 78.3 | 80.0 | 74.7 | limit | schematic, extracted mirror |
 | Limit flag while the limit acts (project row limit_flag) | 1.4 V | 1.80 | 1.62 | 1.98 | limit | schematic, extracted mirror |
 | Current-limit loop phase margin (project row pm_limit) | 45 deg | 88.7 | 87.5 | 89.5 | limit_loop | schematic, extracted mirror |
-| Largest \|VDUT - VTG\| while C3 holds the drive through the first regular frame's M1 and M2 (project row frame_hold) | 3 mV | 0.42 | 0.63 | 0.77 | frame | schematic, extracted mirror |
-| The same, averaged over M1 and M2 (project row frame_hold_average) | 3 mV | 0.41 | 0.63 | 0.72 | frame | schematic, extracted mirror |
-| Largest \|VDUT - VTG\| while valid is high in the first regular frame (project row frame_drive) | 3 mV | 0.60 | 0.64 | 1.27 | frame | schematic, extracted mirror |
-| Model against transistors on IMEAS at VTG 2.5 V, 128 Ohm (model_agreement) | 0.3 % | 0.021 | 0.021 | 0.047 | model | model against schematic, extracted mirror |
+| Largest \|VDUT - VTG\| while C3 holds the drive through the first regular frame's M1 and M2 (project row frame_hold) | 3 mV | 0.55 | 0.65 | 0.45 | frame | schematic, extracted mirror |
+| The same, averaged over M1 and M2 (project row frame_hold_average) | 3 mV | 0.52 | 0.62 | 0.39 | frame | schematic, extracted mirror |
+| Largest \|VDUT - VTG\| while valid is high in the first regular frame (project row frame_drive) | 3 mV | 0.51 | 0.64 | 0.40 | frame | schematic, extracted mirror |
+| Model against transistors on IMEAS at VTG 2.5 V, 128 Ohm (model_agreement) | 0.3 % | 0.017 | 0.022 | 0.012 | model | model against schematic, extracted mirror |
 | \|VDUT - VTG\| from the model at VTG 1.0 and 3.5 V (project row model_range) | 3 mV | 0.089 | 0.20 | 0.19 | model_range | model |
-| Droop over a 1 ms hold at 105 C from the model (project row model_droop) | 1 mV | 0.026 | 0.026 | 0.024 | model_range | model |
+| Droop over a 1 ms hold at 105 C from the model (project row model_droop) | 1 mV | 0.026 | 0.026 | 0.026 | model_range | model |
 | Sequencer self-checking bench: failures (logic_bench) | 0 | 0 | | | sequencer | RTL |
 | Sequencer outputs unknown after reset (logic_reset) | 0 | 0 | | | sequencer | RTL |
 | Routing and DRC violations in the stock OpenROAD flow (flow_violations) | 0 | 0 | | | flow | sequencer's layout |
-| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | 0 ns | 18.22 (judged once) | | | flow | sequencer's layout |
+| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | 0 ns | 18.27 (judged once) | | | flow | sequencer's layout |
 | Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | 0 ns | 0.109 | | | flow | sequencer's layout |
 
 The drawn mirror passes DRC and LVS, and its layout fault (the output unit's source
@@ -235,46 +235,24 @@ and prints `signoff/pending`. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 `signoff/pending`.
 
-A whole CI run on a clean clone of commit 528971a took 107 minutes on this machine's
-8 cores (03:06 to 04:53 by the CI log), of which `signoff run signoff/pomir.toml`
-took 99 minutes and `signoff run signoff/pomir_mirror.toml` 5. Both ended with
-SIGNOFF PASS. The same decks run about three times slower on this machine than on
-the one of the earlier CI runs: a cycle run took 689 s here against 222 s there, and
-the 38-minute CI run of commit 08545e2 on that machine summed 11,523 s of
-simulation against 35,687 s here. On either machine the run is longer than the 30
-minutes that CI aims at, and on this one it comes within 13 minutes of the 120 that
-CI allows, which `signoff/pending` records. The check spreads its simulations over
-the cores, so a machine with fewer cores takes longer.
+A whole CI run on a clean clone of commit d0fce7d took 14.5 minutes on this
+machine's 8 cores (12:39 to 12:54 by the CI log), of which `signoff run
+signoff/pomir.toml` took 11 minutes and `signoff run signoff/pomir_mirror.toml` 2.5.
+Both ended with SIGNOFF PASS. On this machine the cycle deck of commit ba85e45 (1 MHz)
+ran in 184 s and that of d0fce7d in 54 s, side by side at tt (`doc/ci_time.rst`).
+The simulation summed 3,604 s against 10,943 s for ba85e45 on a machine where its
+cycle run took about 211 s, which is 33 %, short of the aim of 30 %, and
+`signoff/pending` records it. A machine three times slower would take about 45
+minutes with 8 cores, and more with fewer, since the check spreads its
+simulations over the cores.
 
 `make ci-times` reads every run's own analysis time (ngspice's, or a command
 bench's) from the sign-off folders. From that CI run:
 
-| Bench | Runs | Seconds a run | Seconds | Share |
-|---|---|---|---|---|
-| pomir: cycle | 25 | 689 | 17216 | 48.2 % |
-| pomir: frame | 3 | 1633 | 4898 | 13.7 % |
-| pomir: power | 4 | 909 | 3638 | 10.2 % |
-| pomir: model | 3 | 1127 | 3382 | 9.5 % |
-| pomir: droop | 3 | 719 | 2156 | 6.0 % |
-| pomir: loop_drive | 15 | 93 | 1393 | 3.9 % |
-| pomir: model_range | 3 | 333 | 1000 | 2.8 % |
-| pomir: faults/hold_cap_a/model_range | 3 | 260 | 781 | 2.2 % |
-| pomir: flow | 1 | 272 | 272 | 0.8 % |
-| pomir: mirror | 35 | 8 | 268 | 0.8 % |
-| pomir: noise | 3 | 84 | 251 | 0.7 % |
-| pomir_mirror: mirror | 3 | 68 | 205 | 0.6 % |
-| pomir: loop_cal | 3 | 37 | 110 | 0.3 % |
-| pomir: limit_loop | 3 | 10 | 31 | 0.1 % |
-| pomir: sequencer | 1 | 30 | 30 | 0.1 % |
-| pomir: faults/sequencer_gap/sequencer | 1 | 25 | 25 | 0.1 % |
-| pomir: limit | 3 | 5 | 14 | 0.0 % |
-| pomir: faults/pass_replica_ratio/limit | 3 | 3 | 10 | 0.0 % |
-| pomir: offset | 16 | 1 | 10 | 0.0 % |
-| all | 131 | | 35687 | 100 % |
+
 
 The whole-circuit decks (cycle, frame, power, droop and the model's own cycle run)
-take 88 % of the simulation, and the frame runs, which start after every cycle run,
-set the end of the spec check. `doc/ci_time.rst` gives where a cycle run spends its
+take 78 % of the simulation. `doc/ci_time.rst` gives where a cycle run spends its
 time and what was tried.
 
 ## Layout of the project
