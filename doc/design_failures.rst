@@ -307,7 +307,9 @@ window's lower edge needed own-well PMOS cut-offs, because at ff_hot the leakage
 the aid's mirror diodes moved M1's balance by 0.31 mV inside the window. Three
 windows were tried before the kept one, and none brought the phases to 20 cycles
 with 30 % margin, since the linear approach from the window's edge remains (the
-settling figures are in ``doc/startup.rst``).
+settling figures are in ``doc/startup.rst``). Left open: the aid's pull in the start
+frame's M2 brings VDUT about 0.2 V above VTG for a few microseconds at tt (``make
+sim`` at ffccb43), while valid is low.
 
 Static error grew with VTG at ff_hot
 ------------------------------------

@@ -100,9 +100,10 @@ with their reasons in `signoff/pending`.
 
 ![VDUT, IMEAS and the modes from power-up into the first M3](doc/cycle_tt.png)
 
-The plot was written by `make sim CORNER=tt VDH=5.0 TEMP=27` from the schematic at commit 528971a. In
+The plot was written by `make sim CORNER=tt VDH=5.0 TEMP=27` from the schematic at commit ffccb43. In
 the start frame's M2 the OTA already drives the pass gate, so VDUT is near VTG when
-the first M3 begins.
+the first M3 begins. As the slew aid pulls the pass gate down early in that M2, VDUT
+overshoots VTG by about 0.2 V for a few microseconds, while valid is low.
 
 VTG is set by the references, VTG = VREF1 - VREF2, with VREF2 = 0.9 V and
 VREF3 = 0.7 V. The sequencer is held in reset while rst_n or vdh_ok is low, and
