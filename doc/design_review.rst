@@ -275,9 +275,13 @@ plan's gap table.
        160 Ohm gave 2.70 mV with INP at 0.60 V and 7 MOhm of sink output
        resistance. ``make compliance`` after the change holds 3.56 V or more at
        every R at ss, 4.75 V, -40 C, and ``make crossings`` missed 0 of 66
-       figures (``doc/crossings.rst``), both from the schematic. Both ran before
-       MP1 was degenerated, which puts its source about 20 mV below VDH, and were
-       not rerun after it.
+       figures (``doc/crossings.rst``), both from the schematic. An amplifier on
+       the IA sink's cascode gate (commit adfd045) now keeps the sink saturated
+       there, and the cycle bench gives 0.65 mV at ff_hot, VTG 3.5 V (CI run of
+       d0fce7d). Rerun at d0fce7d, with MP1 degenerated, the 250 kHz frame and the
+       slew aid, ``make compliance`` holds 3.56 V or more at every R at ss,
+       4.75 V, -40 C (3.81 V or more at tt) and ``make crossings`` misses 0 of 66
+       figures.
    * - 23
      - Fewer extracted fingers can't bring CI to 30 minutes, because a cycle run
        can't lose its power-up, start frame or read point.
