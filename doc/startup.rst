@@ -78,6 +78,15 @@ case with ``build/venv/bin/python -m pomir.findings --corner tt CASE``. A case f
 unless a start frame of 25 and 30 cycles runs after its event and VDUT lies within
 3 mV of VTG as valid rises and at the end of the run.
 
+With the 250 kHz clock and the slew aid only two cases were rerun, at tt (commit
+d0fce7d's circuit, schematic with the extracted mirror). In nominal the start frame's
+M1 begins at 53.0 us, M3 at 289.0 us and valid rises at 393.0 us with VDUT 0.516 mV
+from VTG. In vdh_dip, VDH falls to 3.5 V for 10 us 115 us into the first M3, the
+sequencer is reset, and a new start frame begins at 429.0 us with M1 of 25 and M2 of
+30 cycles. Valid rises again at 769.0 us with VDUT 0.514 mV from VTG, the same as
+after power-up. The other cases were not rerun, so the table below still holds the
+runs at 1 MHz with a start frame of 150 and 250 cycles.
+
 The runs below were made at tt, VDH 5.0 V, 27 C, VTG 2.5 V and 128 Ohm.
 
 .. list-table::
