@@ -29,6 +29,12 @@ RANGE_IRTD = (8e-3, 27.3e-3)
 DRIVE_RTD = (80.0, 128.0, 160.0)
 DROOP_TEMP = 105.0
 
+# Two-level drive under a modulator's bitstream
+LEVEL_VTG = {"high": 3.5, "low": 1.0}
+LEVEL_BIT_CYCLES = 25
+LEVEL_DUTY = 0.37
+C3_F = 60e-12
+
 SCALARS = ("ra_ohm", "rb_ohm", "c_a_f", "c_b_f", "leak_a_a", "leak_b_a", "leak_a_hot_a", "leak_b_hot_a",
            "ca_level_v", "cb_vsg_v", "ia_slope_s", "ib_slope_s", "inject_a_v", "inject_b_v", "gm_s")
 TABLES = ("ota_out_v", "ota_input_v", "noise_hz", "ota_noise_v2", "inp_noise_a2", "inn_noise_a2",
@@ -412,9 +418,81 @@ def figures(p, conditions, held_s=0.1e-3):
         "flicker_inband_uv": flicker_rms * 1e6,
         "flicker_cancelled_pct": flicker_share * 100,
         "droop_1ms_hot_mv": abs(droop_error(p, 1e-3, hot=True)) * 1e3,
+        "level_droop_2ms_hot_mv": abs(droop_error(p, 2 * FRAME_S, hot=True)) * 1e3,
+        "level_noise_high_mohm": level_noise(p, LEVEL_VTG["high"], rtd) * 1e3,
+        "level_noise_low_mohm": level_noise(p, LEVEL_VTG["low"], rtd) * 1e3,
+        "level_tau_high_us": drive_tau(p, LEVEL_VTG["high"], rtd) * 1e6,
+        "level_tau_low_us": drive_tau(p, LEVEL_VTG["low"], rtd) * 1e6,
         "range_error_mv": worst * 1e3,
         "linearity_pct": linearity(p, rtd) * 100,
     }
+
+
+# Two-level drive
+
+def level_noise(p, vtg, rtd):
+    """Measured-resistance noise at one level, with the frozen share of that level's own M2."""
+    r_noise = resistance_noise(p, vtg, rtd)[0]
+    return math.hypot(r_noise, sampled_resistance_noise(p, vtg, rtd))
+
+
+def drive_tau(p, vtg, rtd):
+    """Time constant of the drive loop at one level: the OTA's Gm into C3, through the pass gate's gain to VDUT."""
+    sweep = p["drive"][f"{rtd:g}"]
+    irtd, gate = np.asarray(sweep["irtd_a"]), np.asarray(sweep["gate_v"])
+    slope = abs(float(np.interp(vtg / rtd, irtd[1:], np.diff(irtd) / np.diff(gate)))) * rtd
+    return C3_F / (p["gm_s"] * max(slope, 1e-3))
+
+
+def bitstream(cycles, duty=LEVEL_DUTY):
+    """Bits of a first-order modulator at one bit a LEVEL_BIT_CYCLES clocks, asking for duty of level high."""
+    bits, accumulator = [], 0.0
+    for _ in range(cycles // LEVEL_BIT_CYCLES + 1):
+        bit = accumulator >= 0
+        accumulator += duty - bit
+        bits.append(bit)
+    return np.repeat(np.asarray(bits, bool), LEVEL_BIT_CYCLES)[:cycles]
+
+
+def level_record(p, conditions, frames=400, seed=1):
+    """Energy in the RTD against the energy that level_now counts, clock by clock through many frames.
+
+    Each level keeps its static error, the frozen error of its own last M2 and the droop since then. In M1, M2
+    and the gaps C3 holds the drive, so level_now keeps the last M3's level. A level change in M3 settles with
+    the drive loop's time constant at the new level.
+    """
+    rtd, vdd = conditions["rtd"], conditions["vdd"]
+    frame = schedule.read()
+    period = frame["clock_period"]
+    calibration = int(3 * frame["gap"] + 2 * frame["cal"])
+    length = calibration + int(frame["drive"])
+    rng = np.random.default_rng(seed)
+    asked = bitstream(frames * length)
+    static = {name: vdut(p, vtg, rtd, vdd, 0)[0] - vtg for name, vtg in LEVEL_VTG.items()}
+    tau = {name: drive_tau(p, vtg, rtd) for name, vtg in LEVEL_VTG.items()}
+    frozen = {name: rng.normal(0, sampled_noise(p, "M2")) for name in LEVEL_VTG}
+    since = {name: 0.0 for name in LEVEL_VTG}
+    level, v_dut = "high", LEVEL_VTG["high"]
+    counted = delivered = 0.0
+    for index in range(frames * length):
+        cycle = index % length
+        if cycle == calibration - 1:
+            calibrated = "high" if (index // length) % 2 == 0 else "low"
+            frozen[calibrated] = rng.normal(0, sampled_noise(p, "M2"))
+            since[calibrated] = 0.0
+        if cycle >= calibration:
+            level = "high" if asked[index] else "low"
+        target = LEVEL_VTG[level] + static[level] + frozen[level] + droop_error(p, since[level], hot=True)
+        # Integrate VDUT^2 over the cycle of an exponential approach to the target
+        step, decay = v_dut - target, math.exp(-period / tau[level])
+        delivered += (target ** 2 * period + 2 * target * step * tau[level] * (1 - decay)
+                      + step ** 2 * tau[level] / 2 * (1 - decay ** 2)) / rtd
+        settled = target + step * decay
+        counted += LEVEL_VTG[level] ** 2 * period / rtd
+        v_dut = settled
+        for name in since:
+            since[name] += period
+    return (delivered / counted - 1) * 1e6, asked.mean()
 
 
 # Records too long for the transistor runs
@@ -519,6 +597,17 @@ def print_noise(found):
     print(f"noise_total_mohm = {found['r_noise_total_mohm']:.5g}")
 
 
+def print_levels(p, conditions, found):
+    """The two-level mode's noise at each level and the energy error of a long bitstream (model)."""
+    print(f"model: two-level record of 400 frames at VTG_H {LEVEL_VTG['high']:g} V and VTG_L {LEVEL_VTG['low']:g} V "
+          f"on {conditions['rtd']:g} Ohm, bits of a first-order modulator at {LEVEL_DUTY:g} duty", flush=True)
+    error_ppm, duty = level_record(p, conditions)
+    print(f"model: the bitstream asked for level high {duty * 100:.1f} % of the time (model)")
+    for name in ("level_noise_high_mohm", "level_noise_low_mohm", "level_tau_high_us", "level_tau_low_us"):
+        print(f"{name} = {found[name]:.5g}")
+    print(f"level_record_error_ppm = {error_ppm:.5g}")
+
+
 def bench(range_only):
     """The command bench: fit at signoff's corner, print the model's figures, and compare IMEAS with the whole circuit."""
     header_text, netlist, folder = signoff_inputs()
@@ -530,8 +619,10 @@ def bench(range_only):
     if range_only:
         print(f"range_error_mv = {found['range_error_mv']:.5g}")
         print(f"droop_1ms_hot_mv = {found['droop_1ms_hot_mv']:.5g}")
+        print(f"level_droop_2ms_hot_mv = {found['level_droop_2ms_hot_mv']:.5g}")
         return
     print_noise(found)
+    print_levels(p, conditions, found)
 
     # Run the whole circuit through calibration into M3 at the model's own operating point
     print("model: whole circuit through the start frame into M3", flush=True)
@@ -574,6 +665,7 @@ def local(arguments):
         save(BUILD / "model" / "tt" / "model.json", arguments.corner, conditions, source, p, found)
     print_model(p, found, f"model, {source}")
     print_noise(found)
+    print_levels(p, conditions, found)
     records(p, conditions, folder, source)
     print(f"model: parameters and figures in {folder / 'model.json'}; linearity, spectra and frames "
           f"(all from the model) in {folder}")

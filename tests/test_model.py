@@ -195,3 +195,37 @@ def test_calibration_flicker_uses_the_m3_spectrum():
                    inp_noise_a2=[0.0] * 7, inn_noise_a2=[0.0] * 7)
     rms, share = model.calibration_flicker(p)
     assert rms > 0 and 0 < share < 1
+
+
+def test_bitstream_holds_each_bit_and_asks_for_its_duty():
+    bits = model.bitstream(250 * 40, duty=0.37)
+    runs = np.flatnonzero(np.diff(bits.astype(int))) + 1
+    assert len(bits) == 250 * 40
+    assert np.all(runs % model.LEVEL_BIT_CYCLES == 0)
+    assert bits.mean() == pytest.approx(0.37, abs=0.01)
+
+
+def test_drive_tau_is_c3_over_gm_times_the_gate_gain():
+    # Gate falls 10 V per A, so VDUT moves 128 / 10 = 12.8 V per volt of gate
+    p = parameters()
+    assert model.drive_tau(p, 2.5, 128) == pytest.approx(model.C3_F / (1e-5 * 12.8), rel=1e-6)
+
+
+def test_level_noise_grows_as_the_level_falls():
+    p = parameters()
+    assert model.level_noise(p, 1.0, 128) == pytest.approx(2.5 * model.level_noise(p, 2.5, 128), rel=1e-6)
+
+
+def test_level_record_counts_the_delivered_energy_of_an_ideal_drive():
+    # No static error, no noise, no droop and a drive far faster than a clock: the count is exact
+    p = parameters(ota_noise_v2=[0.0] * 3, leak_a_hot_a=0.0, gm_s=1.0, mux_error_v=[0.0, 0.0],
+                   ota_input_v=[0.0] * 29)
+    conditions = {"vtg": 2.5, "rtd": 128.0, "vdd": 5.0}
+    original = model.vdut
+    model.vdut = lambda p, vtg, rtd, vdd, held_s: (vtg, {})
+    try:
+        error_ppm, duty = model.level_record(p, conditions, frames=4)
+    finally:
+        model.vdut = original
+    assert abs(error_ppm) < 1
+    assert 0.3 < duty < 0.45
