@@ -16,6 +16,7 @@ catest atest 0 20p
 rref1 vref1_src vref1 10
 rref2 vref2_src vref2 10
 rref3 vref3_src vref3 10
+rref4 vref4_src vref4 10
 ribias ibias 0 10meg
 
 * Grounds of the IP and of the VDDL logic

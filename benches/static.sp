@@ -6,6 +6,8 @@ vvddl vddl 0 {vddl}
 vvref1 vref1_src 0 {0.9 + vtg}
 vvref2 vref2_src 0 0.9
 vvref3 vref3_src 0 0.7
+vvref4 vref4_src 0 {0.9 + vtg_low}
+.param vtg_low=1.0
 iibias ibias 0 10u
 
 * Hold the mode given by the parameter mode, 1 to 3, through kit inverters at VDDL

@@ -31,7 +31,18 @@ rout out_src out 1k
 vinp inp 0 0.7
 vinn rb_bot 0 0.7
 vrb_top rb_top 0 0.9
-xshift vref1 vref1 inp rb_top rb_bot out ca cb sa sa_n sb sb_n ibias ok ok_n vdh 0 pomir_shift
+
+* Level H active, level L's switches open and its hold nodes at their working levels
+vvref4 vref4 0 1.9
+vlev lev 0 {vddl}
+vlevn lev_n 0 0
+voff off 0 0
+voffn off_n 0 {vddl}
+vca_l ca_l 0 1.2
+vcb_l vdh cb_l 1.1
+
+xshift vref1 vref4 vref1 inp rb_top rb_bot out ca cb ca_l cb_l sa sa_n sb sb_n off off_n off off_n lev lev_n
++ ibias ok ok_n vdh 0 pomir_shift
 
 .tran 10n 55u
 .meas tran ca_closed find v(ca) at=4.9u

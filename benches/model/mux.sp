@@ -30,7 +30,13 @@ vphi23 phi23 0 {vddl}
 vphi23n phi23_n 0 0
 .param m1=1
 
-xmux vref1 vref2 vref3 sense_hi sense_lo ra_top rb_top rb_bot inn phi12 phi12_n phi3 phi3_n phi1 phi1_n phi23 phi23_n ok ok_n vdh 0 pomir_mode_mux
+* Level H only: RA's top follows phi12 as RB's does, and the VREF4 gate stays open
+vvref4 vref4 0 1.9
+vref4_off ref4 0 0
+vref4_offn ref4_n 0 {vddl}
+
+xmux vref1 vref2 vref3 vref4 sense_hi sense_lo ra_top rb_top rb_bot inn phi12 phi12_n phi12 phi12_n ref4 ref4_n
++ phi3 phi3_n phi1 phi1_n phi23 phi23_n ok ok_n vdh 0 pomir_mode_mux
 
 .control
 op

@@ -29,7 +29,15 @@ vca ca 0 1.2 ac 1
 vcb vdh cb 1.1 ac 1
 vout out 0 {vdd - 1.4}
 
-xshift vref1 ra_top inp rb_top rb_bot out ca cb sa sa_n sb sb_n ibias ok ok_n vdh 0 pomir_shift
+* Level H active, level L's switches open and its hold nodes at their working levels
+vvref4 vref4 0 1.9
+vlev lev 0 {vddl}
+vlevn lev_n 0 0
+vca_l ca_l 0 1.2
+vcb_l vdh cb_l 1.1
+
+xshift vref1 vref4 ra_top inp rb_top rb_bot out ca cb ca_l cb_l sa sa_n sb sb_n sa sa_n sb sb_n lev lev_n
++ ibias ok ok_n vdh 0 pomir_shift
 
 * Current noise into the held inputs, as voltages of 1 V/A
 hinp noise_inp 0 vinp 1
