@@ -45,11 +45,17 @@ PINS = [
     (("vref1",), "in", "1.9 to 4.4 V", "VREF2 + VTG"),
     (("vref2",), "in", "0.9 V", "Low reference, VTG = VREF1 - VREF2"),
     (("vref3",), "in", "0.7 V", "Input common mode of the amplifier in M1"),
+    (("vref4",), "in", "1.9 V to VREF1", "VREF2 + VTG_L, the low level of the two-level mode"),
     (("ibias",), "in", "10 uA", "Sunk by the chip's bias from a PMOS diode in the amplifier"),
     (("atest",), "out", "0 to VDH", "Test mux output"),
     (("vdh_ok",), "out", "VDDL", "High once VDH is up, holds the sequencer in reset until then"),
     (("limit",), "out", "VDDL", "High while the current limit acts"),
-    (("phi1", "phi1_n", "phi2", "phi2_n"), "in", "VDDL", "Close SA in M1 and SB in M2"),
+    (("phi1", "phi1_n", "phi2", "phi2_n"), "in", "VDDL", "High in any M1 (phi1) and any M2 (phi2), for the start frame's slew aid"),
+    (("sa_h", "sa_h_n", "sa_l", "sa_l_n", "sb_h", "sb_h_n", "sb_l", "sb_l_n"), "in", "VDDL",
+     "Close SA of level H or L in that level's M1, and SB of level H or L in its M2"),
+    (("ref1", "ref1_n", "ref4", "ref4_n"), "in", "VDDL", "RA's top to VREF1 (ref1) or VREF4 (ref4) outside M3"),
+    (("lev", "lev_n"), "in", "VDDL",
+     "Level H (high) or L (low): steers that level's held shares onto INP and INN, and RA' to its reference"),
     (("phi12", "phi12_n", "phi3", "phi3_n"), "in", "VDDL",
      "Resistor tops to the sense wires in M3 (phi3) and to the references at every other time (phi12)"),
     (("ref3", "ref3_n", "phi23", "phi23_n"), "in", "VDDL",
@@ -57,8 +63,9 @@ PINS = [
     (("s3", "s3_n"), "in", "VDDL", "Connects the amplifier output to the pass gate"),
     (("drive_en", "drive_en_n"), "in", "VDDL", "Drive enable, low pulls the pass gate to VDH"),
     (("tmux_en", "tmux_en_n"), "in", "VDDL", "Turns on the test followers"),
-    (("t0", "t0_n", "t1", "t1_n", "t2", "t2_n", "t3", "t3_n"), "in", "VDDL",
-     "Put the amplifier output (t0), CA (t1), CB (t2) or the pass gate (t3) through its follower on atest"),
+    (("t0", "t0_n", "t1", "t1_n", "t2", "t2_n", "t3", "t3_n", "t1l", "t1l_n", "t2l", "t2l_n"), "in", "VDDL",
+     "Put the amplifier output (t0), CA_H (t1), CB_H (t2), CA_L (t1l), CB_L (t2l) or the pass gate (t3) through its "
+     "follower on atest"),
 ]
 
 # Ports of the sequencer that are not wired to pomir pins of the same name
