@@ -5,7 +5,7 @@ POMIR levels_static: both levels calibrated in turn, then held in M3 at each lev
 
 .param vtg=3.5 vtg_low=1.0 rtd=128 vdd=5.0 vddl=1.8
 
-.include levels.sp
+.include level_states.sp
 
 .control
 * Switch off ngspice's transient fallback, so that a point that fails to converge voids the run

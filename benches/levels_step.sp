@@ -5,7 +5,7 @@ POMIR levels_step: VDUT settling after lev turns over in M3, from L to H and bac
 
 .param vtg=3.5 vtg_low=1.0 rtd=128 vdd=5.0 vddl=1.8
 
-.include levels.sp
+.include level_states.sp
 
 .save v(rtd_hi) v(rtd_lo) v(xdut.pgate) v(xdut.inp) v(xdut.inn)
 .save v(xdut.ca) v(xdut.cb) v(xdut.ca_l) v(xdut.cb_l) v(vref1_src) v(vref2_src) v(vref4_src)
@@ -33,12 +33,16 @@ let error_h = abs(v(rtd_hi) - v(rtd_lo) - (v(vref1_src) - v(vref2_src))) * 1000
 let error_l = abs(v(rtd_hi) - v(rtd_lo) - (v(vref4_src) - v(vref2_src))) * 1000
 meas tran last_far_h when error_h=3 cross=last from=20u to=120u
 meas tran last_far_l when error_l=3 cross=last from=120u to=220u
+meas tran error_h_10us find error_h at=30u
+meas tran error_l_10us find error_l at=130u
 meas tran end_error_h find error_h at=119u
 meas tran end_error_l find error_l at=219u
 let settle_h = (last_far_h - 20u) * 1e6
 let settle_l = (last_far_l - 120u) * 1e6
 echo "settle_to_h_us = $&settle_h"
 echo "settle_to_l_us = $&settle_l"
+echo "error_h_10us_mv = $&error_h_10us"
+echo "error_l_10us_mv = $&error_l_10us"
 echo "error_h_99us_mv = $&end_error_h"
 echo "error_l_99us_mv = $&end_error_l"
 wrdata levels_step.txt error_h error_l v(xdut.pgate) v(xdut.inp) v(xdut.inn)
