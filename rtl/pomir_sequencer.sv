@@ -8,6 +8,7 @@ module pomir_sequencer #(
     parameter int DRIVE         = 194,
     parameter int SETTLE_START  = 26,
     parameter int SETTLE        = 5,
+    parameter int SETTLE_LEVEL  = 8,
     parameter int LIMIT_BLANK   = 3,
     parameter int HICCUP_FRAMES = 63
 ) (
@@ -19,6 +20,8 @@ module pomir_sequencer #(
     input  logic       step,
     input  logic       tmux_en,
     input  logic [1:0] tsel,
+    input  logic       two_level,
+    input  logic       level,
     output logic       phi1,
     output logic       phi1_n,
     output logic       phi2,
@@ -45,13 +48,32 @@ module pomir_sequencer #(
     output logic       t2,
     output logic       t2_n,
     output logic       t3,
-    output logic       t3_n
+    output logic       t3_n,
+    output logic       sa_h,
+    output logic       sa_h_n,
+    output logic       sa_l,
+    output logic       sa_l_n,
+    output logic       sb_h,
+    output logic       sb_h_n,
+    output logic       sb_l,
+    output logic       sb_l_n,
+    output logic       ref1,
+    output logic       ref1_n,
+    output logic       ref4,
+    output logic       ref4_n,
+    output logic       lev,
+    output logic       lev_n,
+    output logic       t1l,
+    output logic       t1l_n,
+    output logic       t2l,
+    output logic       t2l_n,
+    output logic       level_now
 );
 
     localparam int FRAME = 2 * CAL + 3 * GAP + DRIVE;
     localparam int HICCUP_CYCLES = HICCUP_FRAMES * FRAME;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         IDLE,
         CAL_A,
         GAP_A,
@@ -59,7 +81,8 @@ module pomir_sequencer #(
         GAP_B,
         DRIVE_ON,
         GAP_C,
-        HICCUP
+        HICCUP,
+        GAP_LEVEL
     } mode_t;
 
     mode_t mode;
@@ -75,8 +98,8 @@ module pomir_sequencer #(
     logic supply_rst_n;
     logic [1:0] run_sync;
     logic run_n;
-    logic [5:0] pins_meta;
-    logic [5:0] pins;
+    logic [7:0] pins_meta;
+    logic [7:0] pins;
     logic limit_seen;
     logic step_mode_seen;
     logic step_seen;
@@ -85,6 +108,8 @@ module pomir_sequencer #(
     logic tmux_en_seen;
     logic [1:0] tsel_seen;
     logic [1:0] tsel_last;
+    logic two_level_seen;
+    logic level_seen;
     logic selected;
     logic gap_last;
     logic on_references;
@@ -92,6 +117,15 @@ module pomir_sequencer #(
     logic on_vref3;
     logic on_rb;
     logic valid_clear;
+    logic cal_level;
+    logic two_level_frame;
+    logic low_ready;
+    logic reads_two_level;
+    logic drive_level;
+    logic steer;
+    logic steer_steady;
+    logic level_steady;
+    logic [9:0] level_settled;
 
     // Reset synchroniser
     // A low rst_n or vdh_ok resets at once; the release waits two clocks, so
@@ -115,14 +149,14 @@ module pomir_sequencer #(
             step_last <= 1'b0;
             tsel_last <= '0;
         end else begin
-            pins_meta <= {limit, step_mode, step, tmux_en, tsel};
+            pins_meta <= {limit, step_mode, step, tmux_en, tsel, two_level, level};
             pins      <= pins_meta;
             step_last <= step_seen;
             tsel_last <= tsel_seen;
         end
     end
 
-    assign {limit_seen, step_mode_seen, step_seen, tmux_en_seen, tsel_seen} = pins;
+    assign {limit_seen, step_mode_seen, step_seen, tmux_en_seen, tsel_seen, two_level_seen, level_seen} = pins;
     assign step_pulse = step_seen && !step_last;
 
     // Length of each mode in clock cycles
@@ -162,6 +196,8 @@ module pomir_sequencer #(
     always_comb begin
         if (mode == GAP_C && hiccup_due)
             next = HICCUP;
+        else if (mode == CAL_B && first_frame && cal_level && two_level_seen)
+            next = GAP_LEVEL;
         else
             next = following(mode);
     end
@@ -184,6 +220,39 @@ module pomir_sequencer #(
         end
     end
 
+    // Choose the level of each calibration and of the drive
+    // two_level is read as M3 ends, where the steering level moves on to the next
+    // frame's calibration level. The start frame reads it as its M2 at level H ends,
+    // because the pins are still held in reset when it begins. Level L is driven only
+    // after a calibration since the last start frame and since two_level was last read low.
+    assign reads_two_level = mode == DRIVE_ON || (first_frame && mode == CAL_B && cal_level);
+
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
+            cal_level       <= 1'b1;
+            two_level_frame <= 1'b0;
+            low_ready       <= 1'b0;
+        end else if (leave) begin
+            if (reads_two_level)
+                two_level_frame <= two_level_seen;
+            if (next == GAP_LEVEL)
+                cal_level <= 1'b0;
+            else if (mode == DRIVE_ON)
+                cal_level <= overload || !two_level_seen || !cal_level;
+            if (mode == CAL_B && !cal_level)
+                low_ready <= 1'b1;
+            else if (next == HICCUP || (reads_two_level && !two_level_seen))
+                low_ready <= 1'b0;
+        end
+    end
+
+    // Steering level
+    // It follows the synchronised level from the gap before M3 to the end of M3,
+    // and is the calibration level everywhere else.
+    assign drive_level  = level_seen || !(two_level_frame && low_ready);
+    assign steer        = (mode == GAP_B || mode == DRIVE_ON) ? drive_level : cal_level;
+    assign steer_steady = steer == lev;
+
     // Count the drive's settling and its time in limit
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
@@ -203,10 +272,26 @@ module pomir_sequencer #(
         end
     end
 
+    // Count the drive's settling after a change of level
+    // At M3's start the drive leaves the level of the last M3, which level_now holds.
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n)
+            level_settled <= '1;
+        else if (mode != DRIVE_ON)
+            level_settled <= '1;
+        else if (steer != level_now)
+            level_settled <= 10'd1;
+        else if (level_settled != '1)
+            level_settled <= level_settled + 10'd1;
+    end
+
+    assign level_steady = steer == level_now && level_settled >= 10'(SETTLE_LEVEL);
+
     // Test mux selection
     // A change of tsel opens every gate for a cycle before the new one closes,
     // so two followers never drive atest together and a capture that splits
-    // the two bits never reaches the mux.
+    // the two bits never reaches the mux. A change of the steering level opens
+    // the hold nodes' gates for a cycle in the same way.
     assign selected = tmux_en_seen && tsel_seen == tsel_last;
 
     // Mode multiplexer settings
@@ -216,22 +301,28 @@ module pomir_sequencer #(
     // the sense switches kick sense_hi by 30 to 40 mV for a few ns, which the
     // drive held on C3 must not see. INN moves in the last cycle of the gap
     // after M3. Reset leaves every node open, while IDLE and the hiccup keep
-    // them on the references.
+    // them on the references. The start frame's gap between its two levels
+    // moves INN as the gap after M3 does.
     assign gap_last      = remaining == 16'd1;
     assign on_sense      = mode == DRIVE_ON;
     assign on_references = !on_sense;
-    assign on_vref3      = mode == CAL_A || mode == GAP_A || (mode == GAP_C && gap_last) || mode == HICCUP || mode == IDLE;
+    assign on_vref3      = mode == CAL_A || mode == GAP_A || ((mode == GAP_C || mode == GAP_LEVEL) && gap_last)
+                           || mode == HICCUP || mode == IDLE;
     assign on_rb         = !on_vref3;
 
     // Register the controls so that every output comes straight from a flop.
-    // S3 also closes in the first M2, so that C3 leaves the start frame at the
-    // M2 output level, which MP1 holds near the pass gate's working voltage.
+    // S3 also closes in the start frame's M2s, so that C3 leaves the start frame
+    // at the M2 output level, which MP1 holds near the pass gate's working voltage.
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
             {phi1, phi2, phi3, phi12, phi23, ref3, s3, drive_en} <= '0;
             {phi1_n, phi2_n, phi3_n, phi12_n, phi23_n, ref3_n, s3_n, drive_en_n} <= '1;
             {mux_en, t0, t1, t2, t3} <= '0;
             {mux_en_n, t0_n, t1_n, t2_n, t3_n} <= '1;
+            {sa_h, sa_l, sb_h, sb_l, ref1, ref4, t1l, t2l} <= '0;
+            {sa_h_n, sa_l_n, sb_h_n, sb_l_n, ref1_n, ref4_n, t1l_n, t2l_n} <= '1;
+            {lev, level_now} <= '1;
+            lev_n <= 1'b0;
         end else begin
             phi1       <= mode == CAL_A;
             phi1_n     <= mode != CAL_A;
@@ -253,12 +344,34 @@ module pomir_sequencer #(
             mux_en_n   <= !tmux_en_seen;
             t0         <= selected && tsel_seen == 2'd0;
             t0_n       <= !(selected && tsel_seen == 2'd0);
-            t1         <= selected && tsel_seen == 2'd1;
-            t1_n       <= !(selected && tsel_seen == 2'd1);
-            t2         <= selected && tsel_seen == 2'd2;
-            t2_n       <= !(selected && tsel_seen == 2'd2);
+            t1         <= selected && steer_steady && tsel_seen == 2'd1 && steer;
+            t1_n       <= !(selected && steer_steady && tsel_seen == 2'd1 && steer);
+            t1l        <= selected && steer_steady && tsel_seen == 2'd1 && !steer;
+            t1l_n      <= !(selected && steer_steady && tsel_seen == 2'd1 && !steer);
+            t2         <= selected && steer_steady && tsel_seen == 2'd2 && steer;
+            t2_n       <= !(selected && steer_steady && tsel_seen == 2'd2 && steer);
+            t2l        <= selected && steer_steady && tsel_seen == 2'd2 && !steer;
+            t2l_n      <= !(selected && steer_steady && tsel_seen == 2'd2 && !steer);
             t3         <= selected && tsel_seen == 2'd3;
             t3_n       <= !(selected && tsel_seen == 2'd3);
+
+            // Per-level hold switches and steering
+            sa_h       <= mode == CAL_A && cal_level;
+            sa_h_n     <= !(mode == CAL_A && cal_level);
+            sa_l       <= mode == CAL_A && !cal_level;
+            sa_l_n     <= !(mode == CAL_A && !cal_level);
+            sb_h       <= mode == CAL_B && cal_level;
+            sb_h_n     <= !(mode == CAL_B && cal_level);
+            sb_l       <= mode == CAL_B && !cal_level;
+            sb_l_n     <= !(mode == CAL_B && !cal_level);
+            ref1       <= on_references && steer;
+            ref1_n     <= !(on_references && steer);
+            ref4       <= on_references && !steer;
+            ref4_n     <= !(on_references && !steer);
+            lev        <= steer;
+            lev_n      <= !steer;
+            if (mode == DRIVE_ON)
+                level_now <= steer;
         end
     end
 
@@ -273,7 +386,7 @@ module pomir_sequencer #(
             valid <= 1'b0;
         else
             valid <= mode == DRIVE_ON && settled >= 10'(first_frame ? SETTLE_START : SETTLE)
-                     && !limit_seen && !step_mode_seen;
+                     && level_steady && !limit_seen && !step_mode_seen;
     end
 
 endmodule

@@ -4,20 +4,24 @@
 // d_cosim lists a vector's bits most significant first, so the deck's order
 // of nodes is the order of the concatenations below.
 module pomir_sequencer_cosim (
-    input  logic [8:0]  inputs,
-    output logic [26:0] outputs
+    input  logic [10:0] inputs,
+    output logic [45:0] outputs
 );
 
-    logic clk, rst_n, vdh_ok, limit, step_mode, step, tmux_en;
+    logic clk, rst_n, vdh_ok, limit, step_mode, step, tmux_en, two_level, level;
     logic [1:0] tsel;
     logic phi1, phi1_n, phi2, phi2_n, phi3, phi3_n;
     logic phi12, phi12_n, phi23, phi23_n, ref3, ref3_n, s3, s3_n, drive_en, drive_en_n, valid;
     logic mux_en, mux_en_n, t0, t0_n, t1, t1_n, t2, t2_n, t3, t3_n;
+    logic sa_h, sa_h_n, sa_l, sa_l_n, sb_h, sb_h_n, sb_l, sb_l_n;
+    logic ref1, ref1_n, ref4, ref4_n, lev, lev_n, t1l, t1l_n, t2l, t2l_n, level_now;
 
-    assign {clk, rst_n, vdh_ok, limit, step_mode, step, tmux_en, tsel} = inputs;
+    assign {clk, rst_n, vdh_ok, limit, step_mode, step, tmux_en, tsel, two_level, level} = inputs;
     assign outputs = {phi1, phi1_n, phi2, phi2_n, phi3, phi3_n,
                       phi12, phi12_n, phi23, phi23_n, ref3, ref3_n, s3, s3_n, drive_en, drive_en_n, valid,
-                      mux_en, mux_en_n, t0, t0_n, t1, t1_n, t2, t2_n, t3, t3_n};
+                      mux_en, mux_en_n, t0, t0_n, t1, t1_n, t2, t2_n, t3, t3_n,
+                      sa_h, sa_h_n, sa_l, sa_l_n, sb_h, sb_h_n, sb_l, sb_l_n,
+                      ref1, ref1_n, ref4, ref4_n, lev, lev_n, t1l, t1l_n, t2l, t2l_n, level_now};
 
     pomir_sequencer sequencer (.*);
 
