@@ -119,7 +119,6 @@ module pomir_sequencer #(
     logic valid_clear;
     logic cal_level;
     logic two_level_frame;
-    logic low_ready;
     logic reads_two_level;
     logic drive_level;
     logic steer;
@@ -223,15 +222,15 @@ module pomir_sequencer #(
     // Choose the level of each calibration and of the drive
     // two_level is read as M3 ends, where the steering level moves on to the next
     // frame's calibration level. The start frame reads it as its M2 at level H ends,
-    // because the pins are still held in reset when it begins. Level L is driven only
-    // after a calibration since the last start frame and since two_level was last read low.
+    // because the pins are still held in reset when it begins. A high read either
+    // calibrates L next or follows a frame that did, so M3 drives L only on a
+    // calibration of this frame or the last.
     assign reads_two_level = mode == DRIVE_ON || (first_frame && mode == CAL_B && cal_level);
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
             cal_level       <= 1'b1;
             two_level_frame <= 1'b0;
-            low_ready       <= 1'b0;
         end else if (leave) begin
             if (reads_two_level)
                 two_level_frame <= two_level_seen;
@@ -239,17 +238,13 @@ module pomir_sequencer #(
                 cal_level <= 1'b0;
             else if (mode == DRIVE_ON)
                 cal_level <= overload || !two_level_seen || !cal_level;
-            if (mode == CAL_B && !cal_level)
-                low_ready <= 1'b1;
-            else if (next == HICCUP || (reads_two_level && !two_level_seen))
-                low_ready <= 1'b0;
         end
     end
 
     // Steering level
     // It follows the synchronised level from the gap before M3 to the end of M3,
     // and is the calibration level everywhere else.
-    assign drive_level  = level_seen || !(two_level_frame && low_ready);
+    assign drive_level  = level_seen || !two_level_frame;
     assign steer        = (mode == GAP_B || mode == DRIVE_ON) ? drive_level : cal_level;
     assign steer_steady = steer == lev;
 
@@ -272,16 +267,16 @@ module pomir_sequencer #(
         end
     end
 
-    // Count the drive's settling after a change of level
+    // Count the drive's cycles in M3 since its level last changed
     // At M3's start the drive leaves the level of the last M3, which level_now holds.
+    // The count holds through the calibration rather than restarting, because a
+    // change in the last cycles of M3 leaves the drive held on C3 short of its level.
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n)
             level_settled <= '1;
-        else if (mode != DRIVE_ON)
-            level_settled <= '1;
-        else if (steer != level_now)
+        else if (mode == DRIVE_ON && steer != level_now)
             level_settled <= 10'd1;
-        else if (level_settled != '1)
+        else if (mode == DRIVE_ON && level_settled != '1)
             level_settled <= level_settled + 10'd1;
     end
 

@@ -5,7 +5,7 @@ module pomir_sequencer_reset_tb;
 
     localparam int TRIALS = 12;
     localparam int RUN_CYCLES = 3000;
-    localparam int OUTPUTS = 27;
+    localparam int OUTPUTS = 46;
 
     logic clk;
     logic rst_n;
@@ -15,10 +15,14 @@ module pomir_sequencer_reset_tb;
     logic step;
     logic tmux_en;
     logic [1:0] tsel;
+    logic two_level;
+    logic level;
 
     logic phi1, phi1_n, phi2, phi2_n, phi3, phi3_n;
     logic phi12, phi12_n, phi23, phi23_n, ref3, ref3_n, s3, s3_n, drive_en, drive_en_n, valid;
     logic mux_en, mux_en_n, t0, t0_n, t1, t1_n, t2, t2_n, t3, t3_n;
+    logic sa_h, sa_h_n, sa_l, sa_l_n, sb_h, sb_h_n, sb_l, sb_l_n;
+    logic ref1, ref1_n, ref4, ref4_n, lev, lev_n, t1l, t1l_n, t2l, t2l_n, level_now;
 
     pomir_sequencer dut (.*);
 
@@ -29,7 +33,9 @@ module pomir_sequencer_reset_tb;
     function automatic logic [OUTPUTS-1:0] outputs();
         return {phi1, phi1_n, phi2, phi2_n, phi3, phi3_n, phi12, phi12_n, phi23, phi23_n,
                 ref3, ref3_n, s3, s3_n, drive_en, drive_en_n, valid, mux_en, mux_en_n,
-                t0, t0_n, t1, t1_n, t2, t2_n, t3, t3_n};
+                t0, t0_n, t1, t1_n, t2, t2_n, t3, t3_n,
+                sa_h, sa_h_n, sa_l, sa_l_n, sb_h, sb_h_n, sb_l, sb_l_n,
+                ref1, ref1_n, ref4, ref4_n, lev, lev_n, t1l, t1l_n, t2l, t2l_n, level_now};
     endfunction
 
     // Record every output bit that is X or Z now
@@ -60,6 +66,8 @@ module pomir_sequencer_reset_tb;
         step      = any_level();
         tmux_en   = any_level();
         tsel      = {any_level(), any_level()};
+        two_level = any_level();
+        level     = any_level();
     endtask
 
     task automatic random_pins();
@@ -68,6 +76,8 @@ module pomir_sequencer_reset_tb;
         step      = $unsigned($random(seed)) % 2;
         tmux_en   = $unsigned($random(seed)) % 2;
         tsel      = $unsigned($random(seed)) % 4;
+        two_level = $unsigned($random(seed)) % 2;
+        level     = $unsigned($random(seed)) % 2;
     endtask
 
     function automatic string reset_source(int trial);
@@ -84,7 +94,7 @@ module pomir_sequencer_reset_tb;
             $fflush();
 
             // Leave every pin unknown, the clock too
-            {clk, rst_n, vdh_ok, limit, step_mode, step, tmux_en, tsel} = 'x;
+            {clk, rst_n, vdh_ok, limit, step_mode, step, tmux_en, tsel, two_level, level} = 'x;
             #2800;
 
             // Apply reset with the other pins unknown
