@@ -4,7 +4,7 @@ POMIR frame: the start frame, the first regular frame and its drive
 .include board.sp
 .include power_up.sp
 
-.param vtg=2.5 rtd=128 vdd=5.0 vddl=1.8
+.param vtg=2.5 vtg_low=1.0 rtd=128 vdd=5.0 vddl=1.8
 
 .include dut_sequenced.sp
 .include tester_idle.sp

@@ -4,7 +4,7 @@ POMIR production test: step mode with test-mux reads, then a free-running frame 
 .include board.sp
 .include power_up.sp
 
-.param vtg=2.5 rtd=128 vdd=5.0 vddl=1.8
+.param vtg=2.5 vtg_low=1.0 rtd=128 vdd=5.0 vddl=1.8
 
 .include dut_sequenced.sp
 
@@ -26,6 +26,10 @@ vtmux_en tmux_en_src 0 pwl(0 0 150u 0 150.002u {vddl} 240u {vddl} 240.002u 0
 * Selection: CA in M1, then the OTA output and CB in M2, then the OTA output and the pass gate in M3
 vtsel0 tsel0_src 0 pwl(0 0 140u 0 140.002u {vddl} 500u {vddl} 500.002u 0 770u 0 770.002u {vddl})
 vtsel1 tsel1_src 0 pwl(0 0 550u 0 550.002u {vddl} 720u {vddl} 720.002u 0 770u 0 770.002u {vddl})
+
+* Single level
+vtwo_level two_level_src 0 0
+vlevel level_src 0 0
 
 .save v(atest) v(rtd_hi) v(rtd_lo) v(imeas) v(vdh) v(valid) v(phi1) v(phi2) v(phi3) v(xdut.out) v(xdut.ca) v(xdut.cb) v(xdut.pgate)
 .tran 0.2u 1910u

@@ -45,11 +45,18 @@ PINS = [
     (("vref1",), "in", "1.9 to 4.4 V", "VREF2 + VTG"),
     (("vref2",), "in", "0.9 V", "Low reference, VTG = VREF1 - VREF2"),
     (("vref3",), "in", "0.7 V", "Input common mode of the amplifier in M1"),
+    (("vref4",), "in", "1.9 V to VREF1", "VREF2 + VTG_L, the low level of the two-level mode"),
     (("ibias",), "in", "10 uA", "Sunk by the chip's bias from a PMOS diode in the amplifier"),
     (("atest",), "out", "0 to VDH", "Test mux output"),
     (("vdh_ok",), "out", "VDDL", "High once VDH is up, holds the sequencer in reset until then"),
     (("limit",), "out", "VDDL", "High while the current limit acts"),
-    (("phi1", "phi1_n", "phi2", "phi2_n"), "in", "VDDL", "Close SA in M1 and SB in M2"),
+    (("phi1", "phi1_n", "phi2", "phi2_n"), "in", "VDDL", "High in any M1 and any M2, for the start frame's slew aid"),
+    (("sa_h", "sa_h_n", "sa_l", "sa_l_n", "sb_h", "sb_h_n", "sb_l", "sb_l_n"), "in", "VDDL",
+     "Close the hold switch of CA_H or CA_L in M1 and of CB_H or CB_L in M2, at the level under calibration"),
+    (("ref1", "ref1_n", "ref4", "ref4_n"), "in", "VDDL",
+     "RA's top to VREF1 (ref1) or VREF4 (ref4) while phi12 holds RB's top on VREF2, by the steering level"),
+    (("lev", "lev_n"), "in", "VDDL",
+     "Steering level, high for H: the held shares on INP and INN and the reference of the coarse replica"),
     (("phi12", "phi12_n", "phi3", "phi3_n"), "in", "VDDL",
      "Resistor tops to the sense wires in M3 (phi3) and to the references at every other time (phi12)"),
     (("ref3", "ref3_n", "phi23", "phi23_n"), "in", "VDDL",
@@ -58,7 +65,8 @@ PINS = [
     (("drive_en", "drive_en_n"), "in", "VDDL", "Drive enable, low pulls the pass gate to VDH"),
     (("tmux_en", "tmux_en_n"), "in", "VDDL", "Turns on the test followers"),
     (("t0", "t0_n", "t1", "t1_n", "t2", "t2_n", "t3", "t3_n"), "in", "VDDL",
-     "Put the amplifier output (t0), CA (t1), CB (t2) or the pass gate (t3) through its follower on atest"),
+     "Put the amplifier output (t0), CA_H (t1), CB_H (t2) or the pass gate (t3) through its follower on atest"),
+    (("t1l", "t1l_n", "t2l", "t2l_n"), "in", "VDDL", "Put CA_L (t1l) or CB_L (t2l) through its follower on atest"),
 ]
 
 # Ports of the sequencer that are not wired to pomir pins of the same name
@@ -69,7 +77,11 @@ SEQUENCER_PORTS = {
     "step_mode": ("in", "Tester pin, holds M1, M2 and M3 until the next step"),
     "step": ("in", "Tester pin, a rising edge moves to the next mode through a gap in step mode"),
     "tmux_en": ("in", "Tester pin, turns on the test mux through mux_en"),
-    "tsel": ("in", "Tester pins (2 bits), select the amplifier output (0), CA (1), CB (2) or the pass gate (3)"),
+    "tsel": ("in", "Tester pins (2 bits), select the amplifier output (0), CA (1), CB (2) or the pass gate (3), "
+             "with CA and CB of the steering level"),
+    "two_level": ("in", "Selects the two-level mode, read once a frame; low gives the single level"),
+    "level": ("in", "Level bit from the modulator, 1 for VTG_H, followed in M3 in the two-level mode"),
+    "level_now": ("out", "The level the drive holds in this cycle, for the decimator"),
     "mux_en": ("out", "To the POMIR pin tmux_en"),
     "mux_en_n": ("out", "To the POMIR pin tmux_en_n"),
 }

@@ -37,7 +37,14 @@ FRAME = """
 
 SAVES = ".save v(irtd_ma) v(iref1_ua) v(rtd_hi) v(rtd_lo) v(xdut.pgate) v(vdh) v(vdh_ok) v(phi1) v(phi2) v(phi3) v(valid)"
 
-SUPPLY_RAMPS = ("vvref1 vref1_src", "vvref2 vref2_src", "vvref3 vref3_src", "iibias ibias")
+# Sources that ramp with VDH, each with its full value
+SUPPLY_RAMPS = {
+    "vvref1 vref1_src": "(0.9 + vtg)",
+    "vvref2 vref2_src": "0.9",
+    "vvref3 vref3_src": "0.7",
+    "vvref4 vref4_src": "(0.9 + vtg_low)",
+    "iibias ibias": "10u",
+}
 
 
 # Short time reversals of the d_cosim shim are tolerated as in ngspice.figures_past_reversals.
@@ -63,7 +70,7 @@ def _ramp_vdh(deck, points):
         return "pwl(" + " ".join(f"{time} {{{full} * {share}}}" if share else f"{time} 0" for time, share in points) + ")"
 
     deck = _replace(deck, "vvdh vdh 0 pwl(0 0 10u {vdd})", f"vvdh vdh 0 {pwl('vdd')}")
-    for source, full in zip(SUPPLY_RAMPS, ("(0.9 + vtg)", "0.9", "0.7", "10u")):
+    for source, full in SUPPLY_RAMPS.items():
         deck, count = re.subn(rf"(?m)^{source} 0 pwl\(0 0 10u [^)]*\)", f"{source} 0 {pwl(full)}", deck)
         if count != 1:
             raise kit.SetupError(f"the bench no longer ramps {source} over 10 us, so this case can't be made")

@@ -16,6 +16,7 @@ COUNTS = {
     "drive": "DRIVE",
     "settle_start": "SETTLE_START",
     "settle": "SETTLE",
+    "settle_level": "SETTLE_LEVEL",
 }
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)([fpnumk]?)(?![\w.])", re.I)

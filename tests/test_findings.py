@@ -9,6 +9,7 @@ vvddl vddl 0 pwl(0 0 20u 0 30u {vddl})
 vvref1 vref1_src 0 pwl(0 0 10u {0.9 + vtg})
 vvref2 vref2_src 0 pwl(0 0 10u 0.9)
 vvref3 vref3_src 0 pwl(0 0 10u 0.7)
+vvref4 vref4_src 0 pwl(0 0 10u {0.9 + vtg_low})
 iibias ibias 0 pwl(0 0 10u 10u)
 vrst rst_src 0 pwl(0 0 38u 0 38.002u {vddl})
 .meas tran vdut_error_mv param='1'
@@ -31,7 +32,7 @@ def test_ramps_follow_vdh():
     deck = findings.variant(CYCLE, "vdh_ramp_1ms")
     print("checking that the references and bias ramp with VDH")
     for line in ("vvdh vdh 0 pwl(0 0 1m {vdd * 1})", "vvref1 vref1_src 0 pwl(0 0 1m {(0.9 + vtg) * 1})",
-                 "iibias ibias 0 pwl(0 0 1m {10u * 1})"):
+                 "vvref4 vref4_src 0 pwl(0 0 1m {(0.9 + vtg_low) * 1})", "iibias ibias 0 pwl(0 0 1m {10u * 1})"):
         assert line in deck
 
 

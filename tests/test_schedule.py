@@ -17,7 +17,8 @@ def test_the_decks_schedule_matches_the_sequencer():
 
 def test_times_are_read_with_their_suffixes(tmp_path):
     deck = tmp_path / "schedule.sp"
-    deck.write_text(".param start_a=3 start_b=5 cal=2 gap=1 drive=7 settle_start=4 settle=1\n.param clock_period=2u\n"
+    deck.write_text(".param start_a=3 start_b=5 cal=2 gap=1 drive=7 settle_start=4 settle=1 settle_level=2\n"
+                    ".param clock_period=2u\n"
                     ".param t_m3={10u + (start_a + start_b) * clock_period}\n.param t_read={t_m3 + 0.5m}\n")
     frame = schedule.read(deck)
     assert frame["t_m3"] == pytest.approx(26e-6)

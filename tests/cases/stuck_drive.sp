@@ -4,7 +4,7 @@ POMIR stuck drive: the cycle deck with the saves and measures of the nominal fin
 .include ../../benches/board.sp
 .include ../../benches/power_up.sp
 
-.param vtg=2.5 rtd=128 vdd=5.0 vddl=1.8
+.param vtg=2.5 vtg_low=1.0 rtd=128 vdd=5.0 vddl=1.8
 
 .include ../../benches/dut_sequenced.sp
 .include ../../benches/tester_idle.sp
