@@ -48,9 +48,12 @@ compliance: setup
 crossings: setup rtl
 	$(PYTHON) -m pomir.crossings
 
-.PHONY: tester
+.PHONY: tester tester-ranges
 tester: setup rtl
 	$(PYTHON) -m pomir.tester --corner $(CORNER) --vdh $(VDH) --temp $(TEMP) --vtg $(VTG) --rtd $(RTD)
+
+tester-ranges: setup
+	$(PYTHON) -m pomir.tester_ranges
 
 .PHONY: calnoise
 calnoise: setup

@@ -81,9 +81,11 @@ Findings on the plan
        gates.
      - ``make tester`` steps through M1, M2 and M3 and reads CA, the OTA output,
        CB and the pass gate at atest, then runs a free frame with the mux off. At
-       tt (schematic) CA of 1.563 V reads 2.843 V, the other reads 2.16 to
-       2.25 V, VDUT stays within 0.38 mV of VTG in both, and the gain trim is
-       1.000242.
+       tt (schematic, cells of b95d4a3) CA of 1.585 V reads 2.864 V, the other
+       reads 2.16 to 2.23 V, VDUT stays within 0.52 mV of VTG in both, and the
+       gain trim is 1.000299. Each window is the node's range plus its follower
+       type's shift over the corners and both temperature ends
+       (``make tester-ranges``), and all three corners pass.
    * - 8
      - No current limit: a shorted force_hi draws 0.32 to 0.58 A.
      - Damages the part
@@ -345,8 +347,8 @@ reviewer with no part in those changes worked the cases below through them.
      - No bias or degeneration changes between frames. The aid's push half acts in
        every M1 and its pull half only in the start frame's M2, and both are silent
        near balance. MP1 stays on 10 kOhm in every frame.
-     - Rows frame_hold and function at every corner. ``make tester`` was not rerun
-       with the aid.
+     - Rows frame_hold and function at every corner. ``make tester`` passes at tt,
+       ss_cold and ff_hot with the aid.
    * - 26
      - At 250 kHz a simulated microsecond costs about 20 time points, so without a
        shorter start frame the CI estimate had no margin.

@@ -1,5 +1,6 @@
 """Production procedure on the whole circuit: test-mux reads in step mode, then IMEAS and the one-point gain trim."""
 
+import math
 import sys
 
 from . import kit, ngspice
@@ -7,16 +8,47 @@ from .sim import BUILD, conditions, parser
 
 RATIO = 32
 
-# Windows on atest, in volts, as the tester applies them at every corner
-# Each follower shifts its node by one VGS at 5 uA: the NMOS ones down by 0.9 to 1.7 V with body
-# effect, the PMOS one on CA up by 0.8 to 1.3 V.
-WINDOWS = {
-    "ca_read_v": (1.4, 3.0, "CA in M1 (0.8 to 1.6 V) lifted by the PMOS follower"),
-    "out_m2_read_v": (1.5, 3.6, "OTA output in M2 at CB's level (3.3 to 4.3 V) through the NMOS follower"),
-    "cb_read_v": (1.5, 3.6, "CB in M2 (3.3 to 4.3 V) through the NMOS follower"),
-    "out_m3_read_v": (1.0, 3.6, "OTA output in M3 at the pass gate's level through the NMOS follower"),
-    "pgate_read_v": (1.0, 3.6, "pass gate in M3 (2.5 to 4.5 V) through the NMOS follower"),
+# Node ranges that a good part holds, in volts, over VTG 1.0 to 3.5 V, VDH 4.75 to 5.25 V and RTD 80 to
+# 160 Ohm at tt 27 C and at ss and ff at -40 and 105 C, rounded outward to 50 mV. make tester-ranges on the
+# schematic (cells of b95d4a3) found CA at 1.0948 to 1.8250 V, CB at 3.3560 to 4.1068 V and the pass gate at
+# 2.4697 to 4.3593 V. Out sits at CB's level in M2 and at the pass gate's in M3.
+NODES = {"ca": (1.05, 1.85), "cb": (3.35, 4.15), "pgate": (2.45, 4.4)}
+NODE_FOLLOWERS = {"ca": "pmos", "cb": "nmos", "pgate": "nmos"}
+
+# Shift from node to a 10 MOhm atest per follower type, rounded outward to 10 mV. The same run found
+# +1.1242 (ff, 105 C) to +1.4326 V (ss, -40 C) for the PMOS follower over CA's range, and -1.7442 (ss, -40 C)
+# to -1.1922 V (ff, 105 C) for the NMOS ones over 2.45 to 4.4 V, at both VDH ends.
+SHIFTS = {"pmos": (1.12, 1.44), "nmos": (-1.75, -1.19)}
+
+# Widen each window by 50 mV on either side. Over 20 mismatch samples at tt the PMOS follower's shift
+# has a sigma of 11.8 mV and the NMOS followers' 4.2 to 8.0 mV.
+GUARD = 0.05
+
+READS = {
+    "ca_read_v": ("ca", "CA in M1"),
+    "out_m2_read_v": ("cb", "OTA output in M2"),
+    "cb_read_v": ("cb", "CB in M2"),
+    "out_m3_read_v": ("pgate", "OTA output in M3"),
+    "pgate_read_v": ("pgate", "pass gate in M3"),
 }
+
+
+def window(node):
+    """The read window of a node through its follower, rounded outward to 50 mV."""
+    follower = NODE_FOLLOWERS[node]
+    low = NODES[node][0] + SHIFTS[follower][0] - GUARD
+    high = NODES[node][1] + SHIFTS[follower][1] + GUARD
+    return math.floor(round(low * 20, 6)) / 20, math.ceil(round(high * 20, 6)) / 20
+
+
+# Windows on atest at every corner: 2.10 to 3.35 V on CA, 1.55 to 3.05 V on CB and out in M2, and
+# 0.65 to 3.30 V on the pass gate and out in M3
+WINDOWS = {
+    name: (*window(node), f"{what} of {NODES[node][0]:g} to {NODES[node][1]:g} V through the "
+                          f"{NODE_FOLLOWERS[node].upper()} follower")
+    for name, (node, what) in READS.items()
+}
+
 # The held M3 in step mode and the mode pins at each read
 CHECKS = {
     "phi1_at_ca": ("high", "M1 held while CA is read"),
@@ -75,7 +107,7 @@ def main(argv=None):
         folder = BUILD / "tester" / f"{arguments.corner}_{parameters['vdd']:g}V_{temp:g}C"
         print(f"tester: step mode through M1, M2 and M3 with test-mux reads, then a free-running frame, at "
               f"{arguments.corner}, VDH {parameters['vdd']:g} V, {temp:g} C, VTG {parameters['vtg']:g} V, known resistor "
-              f"{parameters['rtd']:g} Ohm, in {folder} (schematic, about 20 minutes)", flush=True)
+              f"{parameters['rtd']:g} Ohm, in {folder} (schematic, about 6 minutes)", flush=True)
         deck = ngspice.compose("tester", arguments.corner, temp, parameters, folder=folder)
         figures, seconds = ngspice.figures_past_reversals(deck, folder, "tester", "tester")
         print(f"tester: ngspice took {seconds:.0f} s", flush=True)

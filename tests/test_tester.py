@@ -29,6 +29,40 @@ def test_a_read_below_or_above_its_window_fails(name):
         assert failures == [name]
 
 
+@pytest.mark.parametrize("name", list(tester.WINDOWS))
+def test_each_window_holds_its_node_range_through_its_follower(name):
+    node, _ = tester.READS[name]
+    follower = tester.NODE_FOLLOWERS[node]
+    low, high, _ = tester.WINDOWS[name]
+    assert low <= tester.NODES[node][0] + tester.SHIFTS[follower][0] - tester.GUARD
+    assert high >= tester.NODES[node][1] + tester.SHIFTS[follower][1] + tester.GUARD
+    assert high - low < tester.NODES[node][1] - tester.NODES[node][0] + tester.SHIFTS[follower][1] \
+        - tester.SHIFTS[follower][0] + 2 * tester.GUARD + 0.1
+
+
+# Reads of make tester on the schematic at each corner, VTG 2.5 V and 128 Ohm
+CORNER_READS = {
+    "tt": {"ca_read_v": 2.8638, "out_m2_read_v": 2.2284, "cb_read_v": 2.1619, "out_m3_read_v": 2.2244,
+           "pgate_read_v": 2.1579},
+    "ss_cold": {"ca_read_v": 3.0659, "out_m2_read_v": 1.8395, "cb_read_v": 1.7816, "out_m3_read_v": 1.8094,
+                "pgate_read_v": 1.7517},
+    "ff_hot": {"ca_read_v": 2.6365, "out_m2_read_v": 2.6295, "cb_read_v": 2.5508, "out_m3_read_v": 2.6620,
+               "pgate_read_v": 2.5831},
+}
+
+
+@pytest.mark.parametrize("corner", list(CORNER_READS))
+def test_the_reads_of_a_good_part_pass_at_every_corner(corner):
+    _, failures, _ = tester.judge(reads(**CORNER_READS[corner]), 1.8, 2.5, 128)
+    assert failures == []
+
+
+def test_ca_lifted_by_1_41_v_at_ss_cold_passes():
+    # CA of 1.6755 V read as 3.0852 V, which the window of 1.4 to 3.0 V rejected
+    _, failures, _ = tester.judge(reads(ca_read_v=3.0852), 1.62, 2.5, 128)
+    assert failures == []
+
+
 def test_a_mode_pin_low_or_a_drive_error_fails():
     _, failures, _ = tester.judge(reads(phi2_at_cb=0.1), 1.8, 2.5, 128)
     assert failures == ["phi2_at_cb"]

@@ -218,6 +218,7 @@ stops it with a message. The other targets are:
 | `make pex` | Extracts the mirror and prints its wiring capacitance and the spread of its units' source paths |
 | `make model` | Fits the model from block runs at one corner (for example `make model CORNER=ss VDH=4.75 TEMP=-40`), prints its parameters and figures, and writes them with its linearity sweep, spectra and 2000 frames under `build/model/` |
 | `make tester` | The production procedure at one corner: step mode with test-mux reads, a free frame, IMEAS against a known resistor and the gain trim; fails on a read outside its window |
+| `make tester-ranges` | The held nodes over VTG, VDH and RTD and the test mux followers' shifts at tt and at ss and ff at both temperature ends, checked against the ranges behind the tester's windows |
 | `make calnoise` | The transistor check of the frozen calibration noise at one corner: 128 M2 calibrations with a seeded noise source in series with INP, against sigma^2 = S_in (pi/2) f_u, recorded in `doc/calibration_noise.rst` |
 | `make ci-times` | The seconds of every bench of the last `signoff run` under `build/signoff/`, as the table below |
 | `make logic` | The sequencer's self-checking bench and reset test in Icarus |
@@ -226,7 +227,7 @@ stops it with a message. The other targets are:
 | `make plots CORNER=tt` | The datasheet's plots, from the schematic with the extracted mirror and from the model |
 
 The runs that CI does not make (findings, startup, wire faults, compliance,
-crossings, calnoise and the tester) were run outside CI from the schematic, and their results
+crossings, calnoise, the tester and its ranges) were run outside CI from the schematic, and their results
 are kept in `doc/`. CI's sign-off fits the model at every corner in the bench model.
 
 The project needs `signoff`, the sign-off command installed on this machine. CI
@@ -255,6 +256,75 @@ bench's) from the sign-off folders. From that CI run:
 The whole-circuit decks (cycle, frame, power, droop and the model's own cycle run)
 take 78 % of the simulation. `doc/ci_time.rst` gives where a cycle run spends its
 time and what was tried.
+
+## Production test
+
+`make tester` holds each mode in step mode and reads CA in M1, the OTA output and
+CB in M2, and the OTA output and the pass gate in M3 at atest. It then runs a free
+frame with the mux off and takes IMEAS against the known resistor. A part passes when
+every read lies in its window, the mode pins are high at each read, VDUT stays within
+3 mV of VTG both in the held M3 and in the free frame, and IMEAS lies within 1 % of
+VTG/(32 R). The gain trim that IMEAS gives is applied to every later reading.
+
+Each follower in the test mux shifts its node by one gate-source voltage at 5 uA.
+The PMOS follower on CA sits in its own well and lifts the node, while the NMOS
+followers on the OTA output, CB and the pass gate drop theirs, with body effect. A
+window is the node's range plus the shift range of its follower type, widened by
+50 mV on each side and rounded outward to 50 mV. A further node read through a
+follower of the same type gets its window the same way.
+
+`make tester-ranges` finds both ranges again and fails if a window no longer holds
+them. It searches the held nodes at 12 points, VTG 1.0, 2.5 and 3.5 V by VDH 4.75
+and 5.25 V by RTD 80 and 160 Ohm, with the hold-point search of the drive-mode
+benches (`benches/hold_range.sp`). It then sweeps the test mux's follower devices
+alone, biased as in the mux and loaded with the tester's 10 MOhm
+(`benches/follower_shift.sp`), at both VDH ends. Both run at tt, 27 C and at ss and
+ff at -40 and 105 C, since the PMOS shift is widest at ss, -40 C and narrowest at
+ff, 105 C. The figures below come from that run on the schematic, with the cells of
+commit b95d4a3.
+
+| Node | Range found | Kept |
+|---|---|---|
+| CA in M1 | 1.0948 V (ff, 105 C, VTG 1.0 V) to 1.8250 V (ff, -40 C, VTG 3.5 V) | 1.05 to 1.85 V |
+| CB in M2, and the OTA output there | 3.3560 V (ss, -40 C, VDH 4.75 V) to 4.1068 V (ff, 105 C, VDH 5.25 V) | 3.35 to 4.15 V |
+| Pass gate in M3, and the OTA output there | 2.4697 V (ss, -40 C, VTG 3.5 V, VDH 4.75 V, 80 Ohm) to 4.3593 V (ff, 105 C, VTG 1.0 V, VDH 5.25 V, 160 Ohm) | 2.45 to 4.40 V |
+
+| Follower shift | tt, 27 C | ss, -40 C | ss, 105 C | ff, -40 C | ff, 105 C | Kept |
+|---|---|---|---|---|---|---|
+| PMOS, on CA of 1.05 to 1.85 V | +1.273 to +1.289 | +1.406 to +1.433 | +1.231 to +1.263 | +1.305 to +1.319 | +1.124 to +1.141 | +1.12 to +1.44 V |
+| NMOS, on nodes of 2.45 to 4.40 V | -1.672 to -1.275 | -1.744 to -1.354 | -1.689 to -1.261 | -1.666 to -1.290 | -1.603 to -1.192 | -1.75 to -1.19 V |
+
+The NMOS rows cover the OTA output's follower (w=4) and those of CB and the pass
+gate (w=2). The 50 mV guard is over four sigma of the followers' mismatch. Over 20
+mismatch samples of the follower bench at tt, 5.0 V, 27 C, the PMOS shift has a sigma
+of 11.8 mV and the NMOS shifts 4.2 to 8.0 mV. The mismatch of the held nodes
+themselves is not in the guard.
+
+| Read | Node | Follower | Window |
+|---|---|---|---|
+| ca_read_v | CA in M1 | PMOS | 2.10 to 3.35 V |
+| out_m2_read_v | OTA output in M2 | NMOS | 1.55 to 3.05 V |
+| cb_read_v | CB in M2 | NMOS | 1.55 to 3.05 V |
+| out_m3_read_v | OTA output in M3 | NMOS | 0.65 to 3.30 V |
+| pgate_read_v | Pass gate in M3 | NMOS | 0.65 to 3.30 V |
+
+`make tester` passes at all three corners with these windows. The reads below come
+from its runs on the schematic, with the cells of commit b95d4a3, at VTG 2.5 V and
+128 Ohm. Each node's own value is given next to its read.
+
+| Read | tt (5.0 V, 27 C) | ss_cold (4.75 V, -40 C) | ff_hot (5.25 V, 105 C) |
+|---|---|---|---|
+| CA in M1, read (node) | 2.8638 V (1.5846) | 3.0659 V (1.6559) | 2.6365 V (1.5030) |
+| OTA output in M2, read (node) | 2.2284 V (3.7267) | 1.8395 V (3.3560) | 2.6295 V (4.1067) |
+| CB in M2, read (node) | 2.1619 V (3.7267) | 1.7816 V (3.3560) | 2.5508 V (4.1067) |
+| OTA output in M3, read (node) | 2.2244 V (3.7219) | 1.8094 V (3.3198) | 2.6620 V (4.1452) |
+| Pass gate in M3, read (node) | 2.1579 V (3.7219) | 1.7517 V (3.3198) | 2.5831 V (4.1452) |
+| Mode pins at the reads and valid at IMEAS | 1.80 V | 1.62 V | 1.98 V |
+| VDUT error in the held M3 | -0.495 mV | -0.619 mV | -0.381 mV |
+| VDUT error in the free frame | -0.515 mV | -0.637 mV | -0.402 mV |
+| IMEAS, against 610.352 uA | 610.169 uA | 610.140 uA | 610.227 uA |
+| Gain trim | 1.000299 | 1.000347 | 1.000204 |
+| ngspice time | 260 s | 292 s | 341 s |
 
 ## Layout of the project
 
