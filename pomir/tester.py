@@ -10,7 +10,7 @@ RATIO = 32
 
 # Node ranges that a good part holds, in volts, over VTG 1.0 to 3.5 V, VDH 4.75 to 5.25 V and RTD 80 to
 # 160 Ohm at tt 27 C and at ss and ff at -40 and 105 C, rounded outward to 50 mV. make tester-ranges on the
-# schematic (cells of b95d4a3) found CA at 1.0948 to 1.8250 V, CB at 3.3560 to 4.1068 V and the pass gate at
+# schematic at e1e0595 found CA at 1.0948 to 1.8250 V, CB at 3.3560 to 4.1068 V and the pass gate at
 # 2.4697 to 4.3593 V. Out sits at CB's level in M2 and at the pass gate's in M3.
 NODES = {"ca": (1.05, 1.85), "cb": (3.35, 4.15), "pgate": (2.45, 4.4)}
 NODE_FOLLOWERS = {"ca": "pmos", "cb": "nmos", "pgate": "nmos"}

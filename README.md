@@ -280,8 +280,8 @@ benches (`benches/hold_range.sp`). It then sweeps the test mux's follower device
 alone, biased as in the mux and loaded with the tester's 10 MOhm
 (`benches/follower_shift.sp`), at both VDH ends. Both run at tt, 27 C and at ss and
 ff at -40 and 105 C, since the PMOS shift is widest at ss, -40 C and narrowest at
-ff, 105 C. The figures below come from that run on the schematic, with the cells of
-commit b95d4a3.
+ff, 105 C. The figures below come from that run on the schematic at commit e1e0595,
+whose cells are those of b95d4a3.
 
 | Node | Range found | Kept |
 |---|---|---|
@@ -308,9 +308,10 @@ themselves is not in the guard.
 | out_m3_read_v | OTA output in M3 | NMOS | 0.65 to 3.30 V |
 | pgate_read_v | Pass gate in M3 | NMOS | 0.65 to 3.30 V |
 
-`make tester` passes at all three corners with these windows. The reads below come
-from its runs on the schematic, with the cells of commit b95d4a3, at VTG 2.5 V and
-128 Ohm. Each node's own value is given next to its read.
+The reads below come from `make tester` on the schematic at commit b95d4a3, VTG
+2.5 V and 128 Ohm, and every one of them lies in the windows above. Each node's own
+value is given next to its read. The ss_cold run was made again at commit e1e0595
+with these windows and passed with the same reads in 302 s.
 
 | Read | tt (5.0 V, 27 C) | ss_cold (4.75 V, -40 C) | ff_hot (5.25 V, 105 C) |
 |---|---|---|---|
