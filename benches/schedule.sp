@@ -1,7 +1,7 @@
 * POMIR frame schedule at 250 kHz
 
 * Sequencer counts, as in rtl/pomir_sequencer.sv
-.param start_a=25 start_b=30 cal=25 gap=2 drive=194 settle_start=26 settle=5 settle_level=8
+.param start_a=25 start_b=30 cal=25 gap=2 drive=194 settle_start=26 settle=5 settle_level=14
 .param clock_period=4u
 
 * Start frame from the reset release at 38 us
@@ -20,3 +20,9 @@
 
 * Readings 19.5 us after valid rises in the first M3
 .param t_read={t_valid + 19.5u}
+
+* Two-level start frame, which calibrates level L after level H, and the frames that follow it
+.param t_m1_low={t_m2_end + gap * clock_period}
+.param t_m2_low_end={t_m1_low + (start_a + gap + start_b) * clock_period}
+.param t_m3_two={t_m2_low_end + gap * clock_period}
+.param frame_period={(2 * cal + 3 * gap + drive) * clock_period}

@@ -8,7 +8,7 @@ module pomir_sequencer #(
     parameter int DRIVE         = 194,
     parameter int SETTLE_START  = 26,
     parameter int SETTLE        = 5,
-    parameter int SETTLE_LEVEL  = 8,
+    parameter int SETTLE_LEVEL  = 14,
     parameter int LIMIT_BLANK   = 3,
     parameter int HICCUP_FRAMES = 63
 ) (

@@ -12,7 +12,7 @@ module pomir_sequencer_tb;
     localparam int FRAME        = 250;
     localparam int SETTLE_START = 26;
     localparam int SETTLE       = 5;
-    localparam int SETTLE_LEVEL = 8;
+    localparam int SETTLE_LEVEL = 14;
     localparam int LIMIT_BLANK  = 3;
     localparam int HICCUP       = 63 * FRAME;
 
