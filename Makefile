@@ -48,6 +48,10 @@ compliance: setup
 crossings: setup rtl
 	$(PYTHON) -m pomir.crossings
 
+.PHONY: bitstream
+bitstream: setup rtl
+	$(PYTHON) -m pomir.bitstream --corner $(CORNER)
+
 .PHONY: tester tester-ranges
 tester: setup rtl
 	$(PYTHON) -m pomir.tester --corner $(CORNER) --vdh $(VDH) --temp $(TEMP) --vtg $(VTG) --rtd $(RTD)

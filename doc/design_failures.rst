@@ -342,3 +342,49 @@ CB's gain to VDUT from 1.54 to 1.28, so CB's rise cancels less of CA's fall. Mos
 CB's rise comes from ngspice's default gmin of 1e-12 S on the floating hold node,
 since with gmin at 1e-15 S CB moves 1 uV. The droop bench keeps the default gmin, so
 its figure is pessimistic.
+
+Sequencer outputs beyond 32 bits hung the cosimulation
+------------------------------------------------------
+
+With the two-level outputs the sequencer's cosimulation wrapper had one output
+vector of 46 bits, and the first cycle run reached signoff's 20-minute limit
+without finishing. Cutting the vector showed that 32 bits ran and 33 hung, since
+ngspice's Icarus connector keeps one 32-bit word a port and drops the bits above it.
+
+Fix: the wrapper has two output ports, the single-level outputs (27 bits) and the
+two-level ones (19 bits). The decks still list one 46-node vector in the same order.
+
+False operating point of a held level
+-------------------------------------
+
+The level bench's operating points in M3 at level H once converged to a point with
+the pass gate at 0.39 V and VDUT 478 mV off (tt, 128 Ohm), and the point at level L
+on 160 Ohm once failed after an earlier point in the same ngspice session. Fix: the
+hold-point search sets node sets on the pass gate and the amplifier's output from
+the level's own calibration points, and ngspice's transient fallback is off, so a
+point that does not converge voids the run rather than leaving it to chance. A
+transient that pulled the gate to ground for 30 us did not latch, but VDUT was
+still recovering 110 us after release (2.67 V against 3.5 V), so no proof was made
+that the held drive has no second stable state.
+
+Level step from L to H at 3.5 V
+-------------------------------
+
+A level edge from VTG_L 1.0 V to VTG_H 3.5 V leaves the drive 3.1 mV off at 80 Ohm
+and 4.4 mV off at 160 Ohm 10 us after the edge at tt, and 11.3 mV at 128 Ohm, while
+the edge from H to L settles in about 5 us (level_step bench, schematic). The
+amplifier slews the pass gate down through C3 on its 10 uA tail, and near dropout
+the pass device's gain to VDUT falls, so at ss, 4.75 V, -40 C on 128 Ohm the rise
+takes 40.3 us. The rows on settling therefore stand at the largest VTG_H that holds
+10 us at every corner (2.18 V on 80 Ohm, which is the top of the IRTD range, and
+3.25 V on 160 Ohm), the datasheet gives that VTG_H for each load, and valid's count
+after a level change is 14 cycles (56 us), 1.3 times the slowest rise.
+
+Idle level's holds in the single-level mode
+-------------------------------------------
+
+With two_level low, CA_L and CB_L are never sampled and float. CB_L starts with
+VDH on its bottom plate, but if leakage pulls it down, level L's idle MP1 conducts
+into its dummy diode through its 10 kOhm and can draw hundreds of microamperes from
+VDH. This costs power, not accuracy. It is open in the pending list
+(single_level_idle_holds).

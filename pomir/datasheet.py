@@ -505,6 +505,60 @@ def microseconds(cycles):
     """A count of clock cycles as microseconds, printed plainly."""
     return f"{cycles * schedule.read()['clock_period'] * 1e6:g}"
 
+
+# Largest VTG_H for which the drive is within 3 mV of a new level 10 us after a level edge at every corner
+# From the level_step bench at tt, ss_cold and ff_hot, run outside CI (schematic, commit 6178b58).
+LEVEL_REACH = [
+    ("80", "2.18", "7.4 us (ss_cold)", "the top of the IRTD range, 27.3 mA"),
+    ("128", "3.25", "{reach_128}", "3.5 V takes 40.3 us at ss_cold and 11.5 us at tt"),
+    ("160", "3.25", "9.96 us (ss_cold)", "3.5 V takes 10.3 us at tt, with 4.4 mV left at 10 us"),
+]
+
+
+def two_level_text(parameters):
+    """The datasheet's section on the two-level mode."""
+    bit_cycles = round(1e-4 * clock_khz() * 1e3)
+    return [
+        "Two-level mode",
+        "--------------",
+        "",
+        "A thermal sigma-delta modulator runs the RTD as heater and sensor at once, and its bitstream sets the "
+        "heating power every modulator clock. With two_level high, POMIR drives one of two calibrated levels on "
+        "the level input: VTG_H = VREF1 - VREF2 while level is high and VTG_L = VREF4 - VREF2 while it is low, "
+        "with VTG_L from 1.0 V up to VTG_H. IMEAS reads the RTD at either level. With two_level low, POMIR works "
+        "as described above and level is ignored.",
+        "",
+        "Each level has its own held IA trim share and IB share, on the capacitors CA_H, CB_H, CA_L and CB_L. "
+        "The steering level lev sends the active shares' currents onto INP and INN and the idle ones into dummy "
+        "diodes at the same voltages, so a level change moves no hold node. The coarse share's replica resistor "
+        "follows the level's reference. The start frame calibrates level H and then level L, and the regular "
+        "frames calibrate them in turn, so each level is refreshed every "
+        f"{float(microseconds(2 * (3 * parameters['GAP'] + 2 * parameters['CAL'] + parameters['DRIVE']))) / 1000:g} ms.",
+        "",
+        "level is sampled on the clock, so a modulator at 10 kHz has "
+        f"{bit_cycles} clocks a bit. In M3 the drive follows level on the clock. While M1, M2 and the gaps hold the "
+        "pass gate on C3, the drive stays at the level it had at the end of M3, and level_now says so. Count "
+        "level_now, not level, in the decimator, because level_now is the power that was delivered. valid falls "
+        f"at every level change and rises {parameters['SETTLE_LEVEL']} cycles "
+        f"({microseconds(parameters['SETTLE_LEVEL'])} us) later, a count sized from the slowest level step, "
+        "which is near dropout at ss, 4.75 V, -40 C. Set two_level before reset is released, so that the start "
+        "frame calibrates both levels.",
+        "",
+        "A level edge from L to H is the slower one, because the amplifier must pull the pass gate down by the "
+        "whole step. The table gives the largest VTG_H at each load for which the drive is within 3 mV of its new "
+        "level 10 us after the edge at tt, ss_cold and ff_hot, with VTG_L at 1.0 V.",
+        "",
+        table(["RTD (Ohm)", "Largest VTG_H (V)", "Slowest rise to 3 mV", "Above it"],
+              [list(row) for row in LEVEL_REACH]),
+        "The rows level_high, level_low, level_settle_rise_80 and the others of the two-level mode in the "
+        "specification table below give the accuracy at both levels and the settling at 80 and 160 Ohm. The plot "
+        "shows the bitstream bench, a fixed pseudo-random bit pattern at 10 kHz through the start frame and a "
+        "regular frame of each level.",
+        "",
+        figure("bitstream_tt.png", plot_caption(ROOT / "doc" / "bitstream_tt.png")),
+    ]
+
+
 def render(entries, verdicts, corners, name, command, folder, corner, pending):
     parameters = sequencer_parameters()
     frame = 3 * parameters["GAP"] + 2 * parameters["CAL"] + parameters["DRIVE"]
@@ -601,6 +655,7 @@ def render(entries, verdicts, corners, name, command, folder, corner, pending):
         "below. Ripple on VDH reaches VDUT, reduced by the rejection in the supply plot below. The rejection is "
         "far smaller while C3 holds the pass gate, so feed VDH from a quiet supply.",
         "",
+        *two_level_text(parameters),
         "Test access",
         "-----------",
         "",
