@@ -31,8 +31,12 @@ vlevel level_src 0 pwl(0 0 510u 0 510.002u {vddl} 610u {vddl} 610.002u 0 710u 0 
 + 2810u {vddl} 2810.002u 0 2910u 0 2910.002u {vddl})
 
 * Error at each level while valid is high and level_now says that level, else zero
-bhigh_gate high_gate 0 v='(v(valid) > vddl / 2 && v(level_now) > vddl / 2) ? 1 : 0'
-blow_gate low_gate 0 v='(v(valid) > vddl / 2 && v(level_now) < vddl / 2) ? 1 : 0'
+* valid falls on the clock edge at which level_now changes, a few nanoseconds after it through the
+* buffers, so each gate also waits for a 10 ns lag of level_now and never opens across a level edge.
+rlevel_lag level_now level_lag 10k
+clevel_lag level_lag 0 1p
+bhigh_gate high_gate 0 v='(v(valid) > vddl / 2 && v(level_now) > vddl / 2 && v(level_lag) > vddl / 2) ? 1 : 0'
+blow_gate low_gate 0 v='(v(valid) > vddl / 2 && v(level_now) < vddl / 2 && v(level_lag) < vddl / 2) ? 1 : 0'
 bhigh_error high_error 0 v='v(high_gate) * abs(v(rtd_hi) - v(rtd_lo) - vtg) * 1000'
 blow_error low_error 0 v='v(low_gate) * abs(v(rtd_hi) - v(rtd_lo) - vtg_low) * 1000'
 
@@ -44,13 +48,12 @@ bpower_asked power_asked 0 v='(v(level) > vddl / 2 ? vtg * vtg : vtg_low * vtg_l
 .save v(rtd_hi) v(rtd_lo) v(imeas) v(vdh) v(valid) v(level) v(level_now) v(high_error) v(low_error)
 + v(high_gate) v(low_gate) v(power_rtd) v(power_counted) v(power_asked)
 .options klu acct
-.tran 0.1u {t_m3_two + 2 * frame_period + 300u}
 
 * Largest error at each level with valid high, in the M3 after the start frame and after each regular frame
 .meas tran high_start_mv max v(high_error) from={t_m3_two} to={t_m3_two + drive * clock_period}
 .meas tran low_start_mv max v(low_error) from={t_m3_two} to={t_m3_two + drive * clock_period}
 .meas tran high_frame_mv max v(high_error) from={t_m3_two + frame_period} to={t_m3_two + frame_period + drive * clock_period}
-.meas tran low_frame_mv max v(low_error) from={t_m3_two + 2 * frame_period} to={t_m3_two + 2 * frame_period + 300u}
+.meas tran low_frame_mv max v(low_error) from={t_m3_two + 2 * frame_period} to={t_m3_two + 2 * frame_period + 225u}
 .meas tran level_high_error_mv param='max(high_start_mv, high_frame_mv)'
 .meas tran level_low_error_mv param='max(low_start_mv, low_frame_mv)'
 
@@ -58,20 +61,21 @@ bpower_asked power_asked 0 v='(v(level) > vddl / 2 ? vtg * vtg : vtg_low * vtg_l
 .meas tran high_start_us integ v(high_gate) from={t_m3_two} to={t_m3_two + drive * clock_period}
 .meas tran low_start_us integ v(low_gate) from={t_m3_two} to={t_m3_two + drive * clock_period}
 .meas tran high_frame_us integ v(high_gate) from={t_m3_two + frame_period} to={t_m3_two + frame_period + drive * clock_period}
-.meas tran low_frame_us integ v(low_gate) from={t_m3_two + 2 * frame_period} to={t_m3_two + 2 * frame_period + 300u}
+.meas tran low_frame_us integ v(low_gate) from={t_m3_two + 2 * frame_period} to={t_m3_two + 2 * frame_period + 225u}
 .meas tran level_valid_us param='min(min(high_start_us, low_start_us), min(high_frame_us, low_frame_us)) * 1e6'
 
 .control
-run
+* Run until 225 us into the M3 after the regular frame of level L, t_m3_two + 2 frame_period + 225 us
+tran 0.1u 2750u
 
 * Compare each bit's energy in the RTD with the energy that level_now counts, and with the asked level's
-* The record is put on the 0.1 us grid of the .tran line, so that bit k's edges are indices.
+* The record is put on the 0.1 us grid of the tran command, so that bit k's edges are indices.
 linearize v(power_rtd) v(power_counted) v(power_asked)
 let delivered = integ(v(power_rtd))
 let counted = integ(v(power_counted))
 let asked = integ(v(power_asked))
 let first = 6100
-let last = 28100
+let last = 27100
 let worst = 0
 let bits = 0
 let edge = first

@@ -510,7 +510,7 @@ def microseconds(cycles):
 # From the level_step bench at tt, ss_cold and ff_hot, run outside CI (schematic, commit 6178b58).
 LEVEL_REACH = [
     ("80", "2.18", "7.4 us (ss_cold)", "the top of the IRTD range, 27.3 mA"),
-    ("128", "3.25", "{reach_128}", "3.5 V takes 40.3 us at ss_cold and 11.5 us at tt"),
+    ("128", "3.0", "8.8 us (ss_cold)", "3.25 V takes 11.1 us at ss_cold, 3.5 V 40.3 us"),
     ("160", "3.25", "9.96 us (ss_cold)", "3.5 V takes 10.3 us at tt, with 4.4 mV left at 10 us"),
 ]
 
