@@ -5,11 +5,13 @@ VDH ?= 5.0
 TEMP ?= 27
 VTG ?= 2.5
 RTD ?= 128
+VTG_HIGH ?= 3.5
+VTG_LOW ?= 1.0
 VENV = build/venv
 PYTHON ?= $(VENV)/bin/python
 
 # Keep the operating point away from the tools, since iverilog reads TEMP as its temporary folder.
-unexport CORNER VDH TEMP VTG RTD
+unexport CORNER VDH TEMP VTG RTD VTG_HIGH VTG_LOW
 
 RTL = rtl/pomir_sequencer.sv rtl/pomir_sequencer_cosim.sv
 
@@ -48,9 +50,12 @@ compliance: setup
 crossings: setup rtl
 	$(PYTHON) -m pomir.crossings
 
-.PHONY: tester tester-ranges
+.PHONY: tester tester-levels tester-ranges
 tester: setup rtl
 	$(PYTHON) -m pomir.tester --corner $(CORNER) --vdh $(VDH) --temp $(TEMP) --vtg $(VTG) --rtd $(RTD)
+
+tester-levels: setup rtl
+	$(PYTHON) -m pomir.tester_levels --corner $(CORNER) --vdh $(VDH) --temp $(TEMP) --vtg $(VTG_HIGH) --vtg-low $(VTG_LOW) --rtd $(RTD)
 
 tester-ranges: setup
 	$(PYTHON) -m pomir.tester_ranges
