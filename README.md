@@ -218,6 +218,7 @@ stops it with a message. The other targets are:
 | `make pex` | Extracts the mirror and prints its wiring capacitance and the spread of its units' source paths |
 | `make model` | Fits the model from block runs at one corner (for example `make model CORNER=ss VDH=4.75 TEMP=-40`), prints its parameters and figures, and writes them with its linearity sweep, spectra and 2000 frames under `build/model/` |
 | `make tester` | The production procedure at one corner: step mode with test-mux reads, a free frame, IMEAS against a known resistor and the gain trim; fails on a read outside its window |
+| `make tester-levels` | The production procedure in the two-level mode at one corner: step mode through the two-level start frame with reads of both levels' hold nodes, then IMEAS and a gain trim at each level |
 | `make tester-ranges` | The held nodes over VTG, VDH and RTD and the test mux followers' shifts at tt and at ss and ff at both temperature ends, checked against the ranges behind the tester's windows |
 | `make calnoise` | The transistor check of the frozen calibration noise at one corner: 128 M2 calibrations with a seeded noise source in series with INP, against sigma^2 = S_in (pi/2) f_u, recorded in `doc/calibration_noise.rst` |
 | `make ci-times` | The seconds of every bench of the last `signoff run` under `build/signoff/`, as the table below |
@@ -227,7 +228,7 @@ stops it with a message. The other targets are:
 | `make plots CORNER=tt` | The datasheet's plots, from the schematic with the extracted mirror and from the model |
 
 The runs that CI does not make (findings, startup, wire faults, compliance,
-crossings, calnoise, the tester and its ranges) were run outside CI from the schematic, and their results
+crossings, calnoise, the tester, its two-level run and its ranges) were run outside CI from the schematic, and their results
 are kept in `doc/`. CI's sign-off fits the model at every corner in the bench model.
 
 The project needs `signoff`, the sign-off command installed on this machine. CI
@@ -326,6 +327,60 @@ with these windows and passed with the same reads in 302 s.
 | IMEAS, against 610.352 uA | 610.169 uA | 610.140 uA | 610.227 uA |
 | Gain trim | 1.000299 | 1.000347 | 1.000204 |
 | ngspice time | 260 s | 292 s | 341 s |
+
+### Two-level mode
+
+`make tester-levels` runs the procedure with the two-level mode on from before
+reset, at VTG_H 3.5 V and VTG_L 1.0 V (set them with VTG_HIGH and VTG_LOW) on the
+known resistor. In step mode it holds the start frame's M1_H, M2_H, M1_L, M2_L and
+M3 in turn. It reads CA_H in M1_H, the OTA output and CB_H in M2_H, CA_L in M1_L, the
+OTA output and CB_L in M2_L, and the OTA output and the pass gate in the held M3 at
+level H, where it also takes the drive error. It then releases step mode, and in the
+M3 of the first regular frame takes IMEAS at level H, drops the level input, waits
+for valid to rise again 14 cycles later and takes IMEAS at level L. Each level gets
+its own gain trim from its IMEAS against VTG/(32 R), and each must lie within 1 %.
+
+The step pulses and reads are timed from the frame schedule in `benches/schedule.sp`.
+Each held mode runs its regular length, then 12 clocks a read, and a step pulse of
+10 us rises half a clock after an edge. The test mux stays on through the whole held
+start frame, so that no hold node shares charge with a follower turning on after its
+calibration. The script prints the measured start of the free M3 against the schedule
+and the cycles that valid stays low at the level change.
+
+CA_L and CB_L are read through followers of the same types as CA_H and CB_H, so they
+are judged on the same windows. Their node ranges were found on the single-level cells,
+before the level L hold nodes were added. Level L's held values sit within 1 mV of
+the single-level sweep at the same VTG: CA_L at VTG_L 1.0 V is 1.2557 V at tt against
+1.2539 to 1.2564 V, and 1.3779 V at ss, -40 C against 1.3776 V. Both lie inside CA's
+kept range of 1.05 to 1.85 V, so the range stays as it is.
+
+The reads below come from `make tester-levels` on the schematic at commit 1ba916d,
+VTG_H 3.5 V, VTG_L 1.0 V and 128 Ohm, and every one of them lies in its window. Each
+node's own value is given next to its read.
+
+| Read | tt (5.0 V, 27 C) | ss_cold (4.75 V, -40 C) |
+|---|---|---|
+| CA_H in M1_H, read (node) | 3.0494 V (1.7730) | 3.2282 V (1.8214) |
+| OTA output in M2_H, read (node) | 2.2284 V (3.7267) | 1.8395 V (3.3560) |
+| CB_H in M2_H, read (node) | 2.1619 V (3.7267) | 1.7816 V (3.3560) |
+| CA_L in M1_L, read (node) | 2.5399 V (1.2557) | 2.7939 V (1.3779) |
+| OTA output in M2_L, read (node) | 2.2284 V (3.7267) | 1.8395 V (3.3560) |
+| CB_L in M2_L, read (node) | 2.1619 V (3.7267) | 1.7816 V (3.3560) |
+| OTA output in the held M3 at level H, read (node) | 2.1040 V (3.5785) | 1.6104 V (3.0801) |
+| Pass gate in the held M3 at level H, read (node) | 2.0385 V (3.5785) | 1.5541 V (3.0801) |
+| Mode and level pins at the reads, valid at each IMEAS | 1.80 V | 1.62 V |
+| VDUT error in the held M3 at level H | -0.783 mV | -1.149 mV |
+| VDUT error in the free M3 at level H | -0.777 mV | -1.155 mV |
+| VDUT error in the free M3 at level L | -0.044 mV | -0.157 mV |
+| IMEAS at level H, against 854.492 uA | 854.237 uA | 854.150 uA |
+| IMEAS at level L, against 244.141 uA | 244.075 uA | 244.048 uA |
+| Gain trim at level H | 1.000299 | 1.000401 |
+| Gain trim at level L | 1.000269 | 1.000380 |
+| Free M3's start against the schedule | +0.0 us | +0.0 us |
+| Valid low at the change to level L | 14.0 cycles | 14.0 cycles |
+| ngspice time | 417 s | 432 s |
+
+The two runs went side by side, one thread each. ff_hot has not been run in this mode.
 
 ## Layout of the project
 
