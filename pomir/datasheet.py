@@ -515,7 +515,7 @@ LEVEL_REACH = [
 ]
 
 
-def two_level_text(parameters):
+def two_level_text(parameters, missing):
     """The datasheet's section on the two-level mode."""
     bit_cycles = round(1e-4 * clock_khz() * 1e3)
     return [
@@ -555,8 +555,16 @@ def two_level_text(parameters):
         "shows the bitstream bench, a fixed pseudo-random bit pattern at 10 kHz through the start frame and a "
         "regular frame of each level.",
         "",
-        figure("bitstream_tt.png", plot_caption(ROOT / "doc" / "bitstream_tt.png")),
+        *bitstream_figure(missing),
     ]
+
+
+def bitstream_figure(missing, path=ROOT / "doc" / "bitstream_tt.png"):
+    """The bitstream plot with its caption, or a line saying it is not made yet."""
+    if path.is_file():
+        return [figure(path.name, plot_caption(path))]
+    missing.append(path.name)
+    return [f"The plot {path.name} has not been made yet. ``make bitstream`` makes it.", ""]
 
 
 def render(entries, verdicts, corners, name, command, folder, corner, pending):
@@ -655,7 +663,7 @@ def render(entries, verdicts, corners, name, command, folder, corner, pending):
         "below. Ripple on VDH reaches VDUT, reduced by the rejection in the supply plot below. The rejection is "
         "far smaller while C3 holds the pass gate, so feed VDH from a quiet supply.",
         "",
-        *two_level_text(parameters),
+        *two_level_text(parameters, missing),
         "Test access",
         "-----------",
         "",
