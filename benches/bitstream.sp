@@ -48,6 +48,7 @@ bpower_asked power_asked 0 v='(v(level) > vddl / 2 ? vtg * vtg : vtg_low * vtg_l
 .save v(rtd_hi) v(rtd_lo) v(imeas) v(vdh) v(valid) v(level) v(level_now) v(high_error) v(low_error)
 + v(high_gate) v(low_gate) v(power_rtd) v(power_counted) v(power_asked)
 .options klu acct
+.tran 0.1u {t_m3_two + 2 * frame_period + 225u}
 
 * Largest error at each level with valid high, in the M3 after the start frame and after each regular frame
 .meas tran high_start_mv max v(high_error) from={t_m3_two} to={t_m3_two + drive * clock_period}
@@ -65,11 +66,11 @@ bpower_asked power_asked 0 v='(v(level) > vddl / 2 ? vtg * vtg : vtg_low * vtg_l
 .meas tran level_valid_us param='min(min(high_start_us, low_start_us), min(high_frame_us, low_frame_us)) * 1e6'
 
 .control
-* Run until 225 us into the M3 after the regular frame of level L, t_m3_two + 2 frame_period + 225 us
-tran 0.1u 2750u
+* Quit at the end, so that batch mode does not run the .tran line a second time on a spent cosimulation
+run
 
 * Compare each bit's energy in the RTD with the energy that level_now counts, and with the asked level's
-* The record is put on the 0.1 us grid of the tran command, so that bit k's edges are indices.
+* The record is put on the 0.1 us grid of the .tran line, so that bit k's edges are indices.
 linearize v(power_rtd) v(power_counted) v(power_asked)
 let delivered = integ(v(power_rtd))
 let counted = integ(v(power_counted))
@@ -94,6 +95,7 @@ echo "energy_bits = $&bits"
 echo "bit_energy_error_pct = $&worst"
 echo "record_energy_error_ppm = $&record"
 echo "asked_energy_error_pct = $&asked_error"
+quit
 .endc
 
 .end

@@ -31,20 +31,23 @@ tran 0.1u 220u
 * Measure VDUT's distance from each level in mV
 let error_h = abs(v(rtd_hi) - v(rtd_lo) - (v(vref1_src) - v(vref2_src))) * 1000
 let error_l = abs(v(rtd_hi) - v(rtd_lo) - (v(vref4_src) - v(vref2_src))) * 1000
-meas tran last_far_h when error_h=3 cross=last from=20u to=120u
-meas tran last_far_l when error_l=3 cross=last from=120u to=220u
 meas tran error_h_10us find error_h at=30u
 meas tran error_l_10us find error_l at=130u
 meas tran end_error_h find error_h at=119u
 meas tran end_error_l find error_l at=219u
-let settle_h = (last_far_h - 20u) * 1e6
-let settle_l = (last_far_l - 120u) * 1e6
-echo "settle_to_h_us = $&settle_h"
-echo "settle_to_l_us = $&settle_l"
 echo "error_h_10us_mv = $&error_h_10us"
 echo "error_l_10us_mv = $&error_l_10us"
 echo "error_h_99us_mv = $&end_error_h"
 echo "error_l_99us_mv = $&end_error_l"
+
+* Take the last time the drive is more than 3 mV off after each edge
+* A drive that never comes within 3 mV reads the whole 100 us window, so no measure can come back empty.
+let last_far_h = vecmax((error_h gt 3) * (time ge 20u) * (time le 120u) * time)
+let last_far_l = vecmax((error_l gt 3) * (time ge 120u) * (time le 220u) * time)
+let settle_h = (last_far_h - 20u) * 1e6
+let settle_l = (last_far_l - 120u) * 1e6
+echo "settle_to_h_us = $&settle_h"
+echo "settle_to_l_us = $&settle_l"
 wrdata levels_step.txt error_h error_l v(xdut.pgate) v(xdut.inp) v(xdut.inn)
 .endc
 

@@ -368,3 +368,65 @@ reviewer with no part in those changes worked the cases below through them.
      - The logic bench checks valid 1 ns after every rise of the flag. ``make
        wire-faults`` at tt (commit 34c5dd1, schematic): valid fell 3.2 ns after the
        flag with the RTD shorted and 2.9 ns with force_hi shorted.
+
+Findings on the two-level drive
+-------------------------------
+
+The plan's two-level drive for a thermal sigma-delta loop was reviewed before it was
+built, and the review also reopened two results of the single-level circuit that the
+new mode depends on. The rows below give each case with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - Two levels with one shared CB. In a frame that calibrates level L, M2
+       matches INN to the INP that CA_L left, so level H carries the difference of
+       the two M1 errors, about 144 uV (7.4 mOhm) at 128 Ohm, VTG 2.5 V, tt.
+     - Misses the noise total in the two-level mode
+     - Each level has its own held IA trim share and IB share (CA_H, CB_H, CA_L,
+       CB_L), steered by lev onto INP and INN or into dummy diodes at the same
+       voltages, and a frame runs M1 and M2 of one level.
+     - The model's noise with each level's own frozen share (level_noise_high_mohm,
+       level_noise_low_mohm in the model bench). The bitstream bench measures both
+       levels with valid high after the start frame and after a regular frame of
+       each level (rows level_high and level_low). The logic bench checks which
+       hold switch closes in which frame.
+   * - 20
+     - A level step from 1.0 to 3.5 V on 160 Ohm near dropout (ss, -40 C, 4.75 V)
+       settles slowly, so valid would rise on a fixed count while VDUT is still
+       off.
+     - Misses the 10 us settling goal, and valid lies
+     - valid falls at every level change and rises 14 cycles (56 us) later, 1.3
+       times the slowest step found, 40.3 us on 128 Ohm at ss_cold (160 Ohm took
+       6.4 us there). The rows on settling stand at the largest VTG_H that holds
+       10 us at every corner, and the datasheet gives that VTG_H for each load.
+     - The level_step bench at the three corners (rows level_settle_rise_80,
+       level_settle_fall_80, level_settle_rise_160, level_settle_fall_160) and at
+       ss_cold with VTG_H 3.5 V on 128 and 160 Ohm (row level_settle_dropout). The
+       logic bench checks valid against every level change.
+   * - T
+     - make tester rejected a good part at ss, -40 C, 4.75 V, because CA's PMOS
+       follower shifts by 1.41 V there against the window's 0.8 to 1.3 V.
+     - Fails good parts in production
+     - Every window is the node's range plus its follower type's shift over the
+       corners and both temperature ends, with a 50 mV guard from 20 mismatch
+       samples of the followers. ``make tester-ranges`` checks the ranges again.
+     - ``make tester`` at tt, ss_cold and ff_hot and ``make tester-levels`` at tt
+       and ss_cold, schematic, with every read in the README's production test
+       section.
+   * - H
+     - A held drive follows VDH through the pass device's output conductance, and
+       in the two-level mode the held slots deliver power that the decimator
+       counts.
+     - Moves the delivered energy that a modulator counts
+     - Measured, not changed: ``make bitstream`` repeats the bitstream run with VDH
+       stepping by 0.15 V in a held slot and reports the change of the record's
+       energy against level_now's count.
+     - ``make bitstream`` at tt, results in the README's two-level section.

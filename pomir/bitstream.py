@@ -1,6 +1,7 @@
 """Two-level drive under a bitstream: the bitstream bench at one corner, again with a VDH step in a held slot, and its plot."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -98,16 +99,18 @@ def main(argv=None):
     try:
         if corner not in CORNERS:
             raise kit.SetupError(f"unknown corner {corner!r}: choose one of {', '.join(CORNERS)}")
-        results = {}
+        # Run the plain and the stepped case side by side, one ngspice thread each
+        cases = {}
         for stepped in (False, True):
-            name = f"{corner}_vdh_step" if stepped else corner
-            folder = BUILD / "bitstream" / name
+            cases[stepped] = BUILD / "bitstream" / (f"{corner}_vdh_step" if stepped else corner)
             what = f"with VDH stepping {VDH_STEP:g} V at {step_time() * 1e6:.1f} us, in a held slot" if stepped else "plain"
-            print(f"bitstream: {what}, at {corner} in {folder} (several minutes)", flush=True)
-            found, seconds = run(corner, stepped, folder)
-            print(f"bitstream: ngspice took {seconds:.0f} s; " + ", ".join(f"{key} {found[key]:.5g}" for key in FIGURES),
+            print(f"bitstream: {what}, at {corner} in {cases[stepped]} (about 15 minutes)", flush=True)
+        with ThreadPoolExecutor(2) as pool:
+            runs = {stepped: pool.submit(run, corner, stepped, folder) for stepped, folder in cases.items()}
+            results = {stepped: (future.result()[0], cases[stepped]) for stepped, future in runs.items()}
+        for stepped, (found, _) in results.items():
+            print(f"bitstream: {'stepped' if stepped else 'plain'}: " + ", ".join(f"{key} {found[key]:.5g}" for key in FIGURES),
                   flush=True)
-            results[stepped] = (found, folder)
         plain, stepped = results[False][0], results[True][0]
         shift = stepped["record_energy_error_ppm"] - plain["record_energy_error_ppm"]
         print(f"vdh_step_energy_ppm = {shift:.5g}")

@@ -217,6 +217,7 @@ stops it with a message. The other targets are:
 | `make layout` | Draws the sense mirror in Magic under `build/layout/` and plots it to `doc/pomir_mirror_layout.png` |
 | `make pex` | Extracts the mirror and prints its wiring capacitance and the spread of its units' source paths |
 | `make model` | Fits the model from block runs at one corner (for example `make model CORNER=ss VDH=4.75 TEMP=-40`), prints its parameters and figures, and writes them with its linearity sweep, spectra and 2000 frames under `build/model/` |
+| `make bitstream CORNER=tt` | The bitstream bench at one corner, again with VDH stepping 0.15 V in a held slot, and the plot `doc/bitstream_tt.png` |
 | `make tester` | The production procedure at one corner: step mode with test-mux reads, a free frame, IMEAS against a known resistor and the gain trim; fails on a read outside its window |
 | `make tester-levels` | The production procedure in the two-level mode at one corner: step mode through the two-level start frame with reads of both levels' hold nodes, then IMEAS and a gain trim at each level |
 | `make tester-ranges` | The held nodes over VTG, VDH and RTD and the test mux followers' shifts at tt and at ss and ff at both temperature ends, checked against the ranges behind the tester's windows |
@@ -257,6 +258,54 @@ bench's) from the sign-off folders. From that CI run:
 The whole-circuit decks (cycle, frame, power, droop and the model's own cycle run)
 take 78 % of the simulation. `doc/ci_time.rst` gives where a cycle run spends its
 time and what was tried.
+
+## Two-level mode
+
+With two_level high, POMIR drives one of two calibrated levels on the sequencer's
+level input, for a thermal sigma-delta loop that heats and senses with the same RTD:
+VTG_H = VREF1 - VREF2 while level is high, VTG_L = VREF4 - VREF2 while it is low,
+with VTG_L from 1.0 V up to VTG_H. Each level has its own held IA trim share and IB
+share (CA_H, CB_H, CA_L, CB_L). The steering level lev sends the active shares'
+currents onto INP and INN and the idle ones into dummy diodes at the same voltages,
+and RA' follows the level's reference, so a level change moves no hold node. With
+two_level low, POMIR works exactly as in single-level operation, and every row
+above is taken that way.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vref4 | in | Level L's reference, VREF2 + VTG_L |
+| two_level | in (sequencer) | Selects the two-level mode; set it before reset is released |
+| level | in (sequencer) | Sampled on the clock: 1 for VTG_H, 0 for VTG_L, acting in M3 only |
+| level_now | out (sequencer) | From a flop: the level that the drive holds in this cycle, which the decimator counts |
+| sa_h, sa_l, sb_h, sb_l, ref1, ref4, lev, t1l, t2l and their _n | in | Per-level hold switches, RA's top on VREF1 or VREF4, the steering level and the CA_L and CB_L test reads |
+
+The start frame calibrates level H and then level L (M1 and M2 of each, 25 and 30
+cycles), and the regular frames calibrate H and L in turn, so each level is refreshed
+every 2 ms. In M3 the drive follows level on the clock. While M1, M2 and the gaps
+hold the pass gate on C3, the drive keeps the level of the last M3 and level_now
+says so. valid falls at every level change and rises 14 cycles (56 us) later, 1.3
+times the slowest level step found: 40.3 us from VTG_L 1.0 V to VTG_H 3.5 V on
+128 Ohm at ss, 4.75 V, -40 C (level_step bench, schematic). A 10 kHz modulator has
+25 clocks a bit.
+
+A step from L to H is the slower one. The largest VTG_H for which the drive is within
+3 mV of its new level 10 us after the edge, at tt, ss_cold and ff_hot with VTG_L at
+1.0 V (level_step bench, schematic, run outside CI on the working tree at 6178b58):
+
+| RTD | Largest VTG_H | Slowest rise to 3 mV | Above it |
+|---|---|---|---|
+| 80 Ohm | 2.18 V | 7.4 us (ss_cold) | the top of the IRTD range, 27.3 mA |
+| 128 Ohm | 3.0 V | 8.8 us (ss_cold) | 3.25 V takes 11.1 us at ss_cold, 3.5 V 40.3 us |
+| 160 Ohm | 3.25 V | 9.96 us (ss_cold) | 3.5 V takes 10.3 us at tt |
+
+The model (`pomir/model.py`) carries the long record: 400 frames of a first-order
+modulator's bits at 37 % duty, each level with its static error, the frozen error of
+its own last M2, its droop and the drive loop's settling after each level edge. At
+tt (model fitted by `make model`) the energy delivered runs 0.70 % below the energy
+that level_now counts, almost all of it the settling after level edges. The
+measured-resistance noise with each level's frozen share is 2.13 mOhm at VTG_H
+3.5 V and 7.44 mOhm at VTG_L 1.0 V on 128 Ohm (model, tt), since the same input
+noise is a larger share of a smaller VTG.
 
 ## Production test
 
