@@ -217,3 +217,32 @@ mirror's layout, its source straps and its sign-off to be redone. The bench's ow
 kit cells (the clock and pin buffers and the 24 inverters that drive the level
 shifters) are another 162 devices, which stay, because they are the controls'
 real drivers.
+
+The two-level drive
+-------------------
+
+The two-level mode added 18 kit inverters and one buffer to every whole-circuit
+deck (the controls of the per-level hold switches, the steering level and the new
+test reads) and three level shifters, two shares, two dummy diodes and four
+followers to the cells. Side by side at tt on this machine, the cycle deck of the
+single-level circuit took 9,951 time points, and with the two-level circuit and
+sequencer 10,016 (``.options acct``, schematic with the extracted mirror), with
+|VDUT - VTG| at 0.516 and 0.518 mV. The device count rose, so a run costs a few
+percent more at the same point count.
+
+The new benches and what they cost are in the README's per-bench table of the CI
+run. The level_step bench finds both levels' operating points and runs 220 us
+with no clock, so a run takes 30 to 60 s. The level_droop bench runs the
+two-level start frame and then holds for 2 ms with the clock stopped, at ff_hot
+only. The bitstream bench is the costly one: it must run the two-level start
+frame and two regular frames (2.75 ms) with the clock, and the level edges every
+100 us add their own points. A trial run of it at tt took 129,367 time points and
+1,011 s of analysis, loaded beside four other runs, against 10,016 points for the
+cycle deck.
+
+An event-domain clock was tried to cut the points that the clock edges cost. With
+the clock from an XSPICE d_osc, and again with the clock generated inside the
+cosimulation wrapper, the cycle deck at tt took 5,500 time points against 9,950,
+but the d_cosim shim stopped both runs on time reversals of 25 to 40 ns at 53 us,
+where the sequencer's outputs first change. A 10 ns output delay on the
+cosimulation did not help. The clock stays an analog pulse through a kit buffer.
