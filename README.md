@@ -298,6 +298,20 @@ A step from L to H is the slower one. The largest VTG_H for which the drive is w
 | 128 Ohm | 3.0 V | 8.8 us (ss_cold) | 3.25 V takes 11.1 us at ss_cold, 3.5 V 40.3 us |
 | 160 Ohm | 3.25 V | 9.96 us (ss_cold) | 3.5 V takes 10.3 us at tt |
 
+`make bitstream` at tt (schematic with the extracted mirror, commit 57a7d4a) ran the
+bitstream bench, 21 bits of a fixed pseudo-random pattern at 10 kHz through the
+two-level start frame and a regular frame of each level, and then the same run with
+VDH stepping by 0.15 V at 1,329 us, inside the first regular frame's M1 while C3
+holds the drive. The energy delivered to the RTD over the 21 bits was 4,112 ppm below
+the energy that level_now counts in the plain run and 4,901 ppm above it with the
+step, so the step in a held slot moved the record by 9,013 ppm. The held drive
+follows VDH through the pass device's output conductance, and every later held slot
+at the stepped VDH keeps part of that move. Against the asked bits (level rather than
+level_now) the record differs by 9.6 %, since the held slots deliver the last M3's
+level whatever the modulator asks.
+
+![Two-level drive under a 10 kHz bitstream](doc/bitstream_tt.png)
+
 The model (`pomir/model.py`) carries the long record: 400 frames of a first-order
 modulator's bits at 37 % duty, each level with its static error, the frozen error of
 its own last M2, its droop and the drive loop's settling after each level edge. At
