@@ -191,6 +191,12 @@ sum is that of every run's own analysis time, as ``make ci-times`` reads it.
      - 11 minutes, faults included
      - 3,604 s
      - SIGNOFF PASS for both configurations
+   * - 57a7d4a (the two-level drive and its benches)
+     - this one, with nothing else running
+     - 30 minutes
+     - 25 minutes, faults included
+     - 8,852 s
+     - every row met; pomir SIGNOFF FAIL on the level-steering fault alone, pomir_mirror SIGNOFF PASS
 
 The runs of ada89e4 and 528971a were on a machine about three times slower than those of 08545e2 and d0fce7d: cycle runs took 689 s
 on average against 222 s, and the frame runs 1633 s against 608 s. On this machine

@@ -38,7 +38,7 @@ schematic and extracted mirror comes from such a run. The corners are those of
 | \|VDUT - VTG\| at VTG 3.5 V (accuracy_range), limit built | 3 mV | 0.78 | 1.16 | 0.65 | cycle | schematic, extracted mirror |
 | \|VDUT - VTG\| over 16 mismatch samples (accuracy_mismatch) | 3 mV | 0.51 to 0.52 | | | cycle | schematic, extracted mirror |
 | \|VDUT - VTG\| as valid rises (project row valid_settled) | 3 mV | 0.52 | 0.65 | 0.40 | cycle | schematic, extracted mirror |
-| VDUT droop over a 1 ms hold at 105 C | 1 mV | 0.021 | 0.021 | 0.025 | droop | schematic, extracted mirror |
+| VDUT droop over a 1 ms hold at 105 C | 1 mV | 0.022 | 0.020 | 0.033 | droop | schematic, extracted mirror |
 | Measured-resistance noise, 1 Hz to 1 kHz, estimate from .noise | 4 mOhm | 1.91 | 2.13 | 1.75 | noise | schematic, extracted mirror |
 | Measured-resistance noise with the share that each calibration freezes (project row noise_total) | 4 mOhm | 2.98 | 3.03 | 3.00 | model | model, from the schematic's blocks |
 | Mirror linearity after a one-point trim at 19.5 mA | 0.2 % | 0.0015 | 0.00061 | 0.0042 | mirror | extracted mirror |
@@ -61,8 +61,17 @@ schematic and extracted mirror comes from such a run. The corners are those of
 | Sequencer self-checking bench: failures (logic_bench) | 0 | 0 | | | sequencer | RTL |
 | Sequencer outputs unknown after reset (logic_reset) | 0 | 0 | | | sequencer | RTL |
 | Routing and DRC violations in the stock OpenROAD flow (flow_violations) | 0 | 0 | | | flow | sequencer's layout |
-| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | 0 ns | 18.27 (judged once) | | | flow | sequencer's layout |
-| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | 0 ns | 0.109 | | | flow | sequencer's layout |
+| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | 0 ns | 17.98 (judged once) | | | flow | sequencer's layout |
+| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | 0 ns | 0.100 | | | flow | sequencer's layout |
+| Two-level mode: \|VDUT - VTG_H\| with valid high after the start frame and a regular frame of level H, VTG_H 3.5 V, VTG_L 1.0 V, 128 Ohm (project row level_high) | 3 mV | 0.79 | 1.70 | 0.75 | bitstream | schematic, extracted mirror |
+| Two-level mode: \|VDUT - VTG_L\| with valid high after the start frame and a regular frame of level L (project row level_low) | 3 mV | 0.069 | 0.18 | 0.35 | bitstream | schematic, extracted mirror |
+| Two-level mode: \|VDUT - VTG_H\| 10 us after a level edge from L to H, 2.18 V on 80 Ohm (project row level_settle_rise_80) | 3 mV | 0.39 | 0.33 | 0.36 | level_step | schematic |
+| Two-level mode: \|VDUT - VTG_L\| 10 us after a level edge from H to L, 80 Ohm (project row level_settle_fall_80) | 3 mV | 0.11 | 0.18 | 0.17 | level_step | schematic |
+| Two-level mode: \|VDUT - VTG_H\| 10 us after a level edge from L to H, 3.25 V on 160 Ohm (project row level_settle_rise_160) | 3 mV | 0.31 | 2.88 | 0.24 | level_step | schematic |
+| Two-level mode: \|VDUT - VTG_L\| 10 us after a level edge from H to L, 160 Ohm (project row level_settle_fall_160) | 3 mV | 0.013 | 0.15 | 0.49 | level_step | schematic |
+| Two-level mode near dropout: rise to within 3 mV of 3.5 V on 128 and 160 Ohm (project row level_settle_dropout) | 43 us | | 40.2, 6.3 | | level_step | schematic |
+| Two-level mode: droop at level L over a 2 ms hold at 105 C (project row level_droop) | 1 mV | | | 0.0036 | level_droop | schematic, extracted mirror |
+| Two-level mode: droop of either level's holds over 2 ms at 105 C from the model (project row model_level_droop) | 1 mV | 0.053 | 0.053 | 0.052 | model_range | model |
 
 The drawn mirror passes DRC and LVS, and its layout fault (the output unit's source
 strap without its via) is caught by LVS. The current-limit fault (the replica drawn
@@ -239,24 +248,54 @@ and prints `signoff/pending`. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 `signoff/pending`.
 
-A whole CI run on a clean clone of commit d0fce7d took 14.5 minutes on this
-machine's 8 cores (12:39 to 12:54 by the CI log), of which `signoff run
-signoff/pomir.toml` took 11 minutes and `signoff run signoff/pomir_mirror.toml` 2.5.
-Both ended with SIGNOFF PASS. On this machine the cycle deck of commit ba85e45 (1 MHz)
-ran in 184 s and that of d0fce7d in 54 s, side by side at tt (`doc/ci_time.rst`).
-The simulation summed 3,604 s against 10,943 s for ba85e45 on a machine where its
-cycle run took about 211 s, which is 33 %, short of the aim of 30 %, and
-`signoff/pending` records it. A machine three times slower would take about 45
-minutes with 8 cores, and more with fewer, since the check spreads its
-simulations over the cores.
+A whole CI run on a clean clone of commit 57a7d4a took 30 minutes on this machine's 8
+cores (18:04 to 18:34 by the CI log), of which `signoff run signoff/pomir.toml` took
+25 minutes and `signoff run signoff/pomir_mirror.toml` 3. Every row passed. The
+pomir configuration ended SIGNOFF FAIL only on its faults check, because the
+level-steering fault's ss_cold run lost an operating point, and that item now stands
+in `signoff/pending`. pomir_mirror ended SIGNOFF PASS.
 
-`make ci-times` reads every run's own analysis time (ngspice's, or a command
-bench's) from the sign-off folders. From that CI run:
+The simulation summed 8,852 s against 3,604 s at d0fce7d. The bitstream bench adds
+1,959 s, the other two-level benches and the new fault 752 s, and the cycle runs
+took 107 s each against 60 s at d0fce7d. The cycle deck's time points barely moved
+(10,016 against 9,951 side by side at tt, `doc/ci_time.rst`), so most of that rise is
+time per point, which was not traced beyond the added devices. The sum is 81 % of
+ba85e45's 10,943 s, far from the aim of 30 %. A machine three times slower with 2
+cores would need about 3.7 hours, beyond the 120 minutes that CI allows, and
+`signoff/pending` records it.
 
+`make ci-times` reads every run's own time from the sign-off folders. From that CI
+run:
 
+| Bench | Runs | Seconds a run | Seconds | Share |
+|---|---|---|---|---|
+| pomir: cycle | 25 | 107 | 2676 | 30.2 % |
+| pomir: bitstream | 3 | 653 | 1959 | 22.1 % |
+| pomir: frame | 3 | 327 | 982 | 11.1 % |
+| pomir: power | 4 | 135 | 539 | 6.1 % |
+| pomir: model | 3 | 173 | 520 | 5.9 % |
+| pomir: level_step | 8 | 51 | 406 | 4.6 % |
+| pomir: loop_drive | 15 | 23 | 352 | 4.0 % |
+| pomir: droop | 3 | 95 | 285 | 3.2 % |
+| pomir: faults/level_steering/level_step | 3 | 60 | 180 | 2.0 % |
+| pomir: level_droop | 1 | 166 | 166 | 1.9 % |
+| pomir: model_range | 3 | 52 | 156 | 1.8 % |
+| pomir: faults/hold_cap_a/model_range | 3 | 47 | 141 | 1.6 % |
+| pomir: flow | 1 | 126 | 126 | 1.4 % |
+| pomir_mirror: mirror | 3 | 30 | 91 | 1.0 % |
+| pomir: mirror | 35 | 3 | 91 | 1.0 % |
+| pomir: loop_cal | 3 | 22 | 66 | 0.7 % |
+| pomir: noise | 3 | 17 | 50 | 0.6 % |
+| pomir: sequencer | 1 | 17 | 17 | 0.2 % |
+| pomir: limit_loop | 3 | 5 | 15 | 0.2 % |
+| pomir: faults/sequencer_gap/sequencer | 1 | 14 | 14 | 0.2 % |
+| pomir: faults/pass_replica_ratio/limit | 3 | 2 | 7 | 0.1 % |
+| pomir: limit | 3 | 2 | 7 | 0.1 % |
+| pomir: offset | 16 | 0 | 4 | 0.0 % |
+| all | 146 | | 8852 | 100 % |
 
-The whole-circuit decks (cycle, frame, power, droop and the model's own cycle run)
-take 78 % of the simulation. `doc/ci_time.rst` gives where a cycle run spends its
+The whole-circuit decks (cycle, bitstream, frame, power, droop, level_droop and the
+model's own cycle run) take 81 % of the simulation. `doc/ci_time.rst` gives where a cycle run spends its
 time and what was tried.
 
 ## Two-level mode
