@@ -253,7 +253,9 @@ cores (18:04 to 18:34 by the CI log), of which `signoff run signoff/pomir.toml` 
 25 minutes and `signoff run signoff/pomir_mirror.toml` 3. Every row passed. The
 pomir configuration ended SIGNOFF FAIL only on its faults check, because the
 level-steering fault's ss_cold run lost an operating point, and that item now stands
-in `signoff/pending`. pomir_mirror ended SIGNOFF PASS.
+in `signoff/pending`. pomir_mirror ended SIGNOFF PASS. A clean clone of 5bb5a83, which differs
+only in that pending item, then took 30 minutes again (18:42 to 19:12), met every row,
+and ended SIGNOFF OPEN for pomir and SIGNOFF PASS for pomir_mirror, summing 9,035 s.
 
 The simulation summed 8,852 s against 3,604 s at d0fce7d. The bitstream bench adds
 1,959 s, the other two-level benches and the new fault 752 s, and the cycle runs
