@@ -64,15 +64,21 @@ class TestFailure(Exception):
     """A read outside its window."""
 
 
-def judge(figures, vddl, vtg, rtd):
-    """Every read against its window, as printable lines, and the failures among them."""
+def judge_windows(figures, windows, width=16):
+    """Each read against its window, as printable lines, and the names of the reads outside."""
     lines, failures = [], []
-    for name, (low, high, what) in WINDOWS.items():
+    for name, (low, high, what) in windows.items():
         value = figures[name]
         good = low <= value <= high
-        lines.append(f"  {name:16s} {value:8.4f} V  window {low:g} to {high:g} V  {'pass' if good else 'FAIL'}  ({what})")
+        lines.append(f"  {name:{width}s} {value:8.4f} V  window {low:g} to {high:g} V  {'pass' if good else 'FAIL'}  ({what})")
         if not good:
             failures.append(name)
+    return lines, failures
+
+
+def judge(figures, vddl, vtg, rtd):
+    """Every read against its window, as printable lines, and the failures among them."""
+    lines, failures = judge_windows(figures, WINDOWS)
     for name, (level, what) in CHECKS.items():
         good = figures[name] > vddl / 2
         lines.append(f"  {name:16s} {figures[name]:8.4f} V  must be {level}  {'pass' if good else 'FAIL'}  ({what})")

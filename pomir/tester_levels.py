@@ -58,13 +58,7 @@ LEVELS = {"high": "imeas_high_ua", "low": "imeas_low_ua"}
 
 def judge(figures, vddl, vtg_high, vtg_low, rtd):
     """Every read against its window, as printable lines, the failures among them, and each level's gain trim."""
-    lines, failures = [], []
-    for name, (low, high, what) in WINDOWS.items():
-        value = figures[name]
-        good = low <= value <= high
-        lines.append(f"  {name:20s} {value:8.4f} V  window {low:g} to {high:g} V  {'pass' if good else 'FAIL'}  ({what})")
-        if not good:
-            failures.append(name)
+    lines, failures = tester.judge_windows(figures, WINDOWS, 20)
 
     for name, what in CHECKS.items():
         good = figures[name] > vddl / 2
