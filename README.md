@@ -65,11 +65,11 @@ schematic and extracted mirror comes from such a run. The corners are those of
 | Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | 0 ns | 0.100 | | | flow | sequencer's layout |
 | Two-level mode: \|VDUT - VTG_H\| with valid high after the start frame and a regular frame of level H, VTG_H 3.5 V, VTG_L 1.0 V, 128 Ohm (project row level_high) | 3 mV | 0.79 | 1.70 | 0.75 | bitstream | schematic, extracted mirror |
 | Two-level mode: \|VDUT - VTG_L\| with valid high after the start frame and a regular frame of level L (project row level_low) | 3 mV | 0.069 | 0.18 | 0.35 | bitstream | schematic, extracted mirror |
-| Two-level mode: \|VDUT - VTG_H\| 10 us after a level edge from L to H, 2.18 V on 80 Ohm (project row level_settle_rise_80) | 3 mV | 0.39 | 0.33 | 0.36 | level_step | schematic |
-| Two-level mode: \|VDUT - VTG_L\| 10 us after a level edge from H to L, 80 Ohm (project row level_settle_fall_80) | 3 mV | 0.11 | 0.18 | 0.17 | level_step | schematic |
-| Two-level mode: \|VDUT - VTG_H\| 10 us after a level edge from L to H, 3.25 V on 160 Ohm (project row level_settle_rise_160) | 3 mV | 0.31 | 2.88 | 0.24 | level_step | schematic |
-| Two-level mode: \|VDUT - VTG_L\| 10 us after a level edge from H to L, 160 Ohm (project row level_settle_fall_160) | 3 mV | 0.013 | 0.15 | 0.49 | level_step | schematic |
-| Two-level mode near dropout: rise to within 3 mV of 3.5 V on 128 and 160 Ohm (project row level_settle_dropout) | 43 us | | 40.2, 6.3 | | level_step | schematic |
+| Two-level mode: \|VDUT - VTG_H\| 10 us after a level edge from L to H, 2.18 V on 80 Ohm (project row level_settle_rise_80) | 3 mV | 0.39 | 0.33 | 0.36 | level_step | schematic, extracted mirror |
+| Two-level mode: \|VDUT - VTG_L\| 10 us after a level edge from H to L, 80 Ohm (project row level_settle_fall_80) | 3 mV | 0.11 | 0.18 | 0.17 | level_step | schematic, extracted mirror |
+| Two-level mode: \|VDUT - VTG_H\| 10 us after a level edge from L to H, 3.25 V on 160 Ohm (project row level_settle_rise_160) | 3 mV | 0.31 | 2.88 | 0.24 | level_step | schematic, extracted mirror |
+| Two-level mode: \|VDUT - VTG_L\| 10 us after a level edge from H to L, 160 Ohm (project row level_settle_fall_160) | 3 mV | 0.013 | 0.15 | 0.49 | level_step | schematic, extracted mirror |
+| Two-level mode near dropout: rise to within 3 mV of 3.5 V on 128 and 160 Ohm (project row level_settle_dropout) | 43 us | | 40.2, 6.3 | | level_step | schematic, extracted mirror |
 | Two-level mode: droop at level L over a 2 ms hold at 105 C (project row level_droop) | 1 mV | | | 0.0036 | level_droop | schematic, extracted mirror |
 | Two-level mode: droop of either level's holds over 2 ms at 105 C from the model (project row model_level_droop) | 1 mV | 0.053 | 0.053 | 0.052 | model_range | model |
 
