@@ -21,14 +21,14 @@ vtsel1 tsel1_src 0 0
 vtsel0 tsel0_src 0 0
 
 * Bitstream at 10 kHz from 510 us, 1 for VTG_H
-* The bits are those of the 9-bit LFSR x^9 + x^5 + 1 from the state 397, which holds each level for two
-* bits or more in every M3 of the run, so that valid rises at both levels.
-* 101100011101011001011001
-vlevel level_src 0 pwl(0 0 510u 0 510.002u {vddl} 610u {vddl} 610.002u 0 710u 0 710.002u {vddl}
-+ 910u {vddl} 910.002u 0 1210u 0 1210.002u {vddl} 1510u {vddl} 1510.002u 0 1610u 0 1610.002u {vddl}
-+ 1710u {vddl} 1710.002u 0 1810u 0 1810.002u {vddl} 2010u {vddl} 2010.002u 0 2210u 0 2210.002u {vddl}
-+ 2310u {vddl} 2310.002u 0 2410u 0 2410.002u {vddl} 2510u {vddl} 2510.002u 0 2710u 0 2710.002u {vddl}
-+ 2810u {vddl} 2810.002u 0 2910u 0 2910.002u {vddl})
+* The bits are those of the 9-bit LFSR x^9 + x^5 + 1 from the state 458, which holds each level for two
+* bits or more in every M3 of the run, so that valid rises at both levels. The first M3 has valid only in
+* its last 56 cycles, after the start frame's settling count.
+* 010100111011010001111001
+vlevel level_src 0 pwl(0 0 610u 0 610.002u {vddl} 710u {vddl} 710.002u 0 810u 0 810.002u {vddl}
++ 910u {vddl} 910.002u 0 1110u 0 1110.002u {vddl} 1410u {vddl} 1410.002u 0 1510u 0 1510.002u {vddl}
++ 1710u {vddl} 1710.002u 0 1810u 0 1810.002u {vddl} 1910u {vddl} 1910.002u 0 2210u 0 2210.002u {vddl}
++ 2610u {vddl} 2610.002u 0 2810u 0 2810.002u {vddl})
 
 * Error at each level while valid is high and level_now says that level, else zero
 * valid falls on the clock edge at which level_now changes, a few nanoseconds after it through the

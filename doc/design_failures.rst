@@ -388,3 +388,34 @@ VDH on its bottom plate, but if leakage pulls it down, level L's idle MP1 conduc
 into its dummy diode through its 10 kOhm and can draw hundreds of microamperes from
 VDH. This costs power, not accuracy. It is open in the pending list
 (single_level_idle_holds).
+
+First M3 near dropout outran valid
+----------------------------------
+
+At ss, 4.75 V, -40 C with VTG 3.5 V on 80 Ohm (43.75 mA), valid rose 26 cycles into
+the first M3 after the start frame with VDUT 12.0 mV from VTG, and it fell within
+3 mV only 65 cycles in (row first_drive, ``signoff sim`` of the frame bench at
+ss_cold, schematic with the extracted mirror, and the same bench on the schematic).
+On the same load it was 4.5 mV at ss, 4.75 V, 105 C and 3.6 mV at tt, 4.75 V, -40 C.
+The start frame's M2 leaves the pass gate on C3 at the M2 output level, 3.30 V
+there, while this load needs about 2.47 V. Near dropout a step of the pass gate
+moves VDUT by only about 0.13 times as much, so the degenerated amplifier (about
+9 uS into C3) closes the drive loop with a time constant of 60 to 70 us, and VDUT
+came within 0.1 mV of its settled value 106 cycles into M3. ``SETTLE_START`` had been
+sized on 128 Ohm, where the first M3 settles in 19.4 cycles, and the cycle bench runs
+128 Ohm only. A faster loop near dropout would need more amplifier Gm or less
+capacitance on the pass gate, which the phase margin and the hold set, or a wider
+pass device.
+
+Fix: valid rises 138 cycles into the first M3 after every start frame, 1.3 times the
+106 cycles, the rule of the other start-frame counts. The frame bench prints the
+largest error with valid high over the whole first M3, judged at VTG 3.5 V on 80 Ohm
+at the three corners (rows first_drive and first_valid_time). On the schematic at
+VTG 3.5 V and 80 Ohm the row gives 2.04 mV at ss_cold, 0.94 mV at tt, 0.90 mV at
+ff_hot, 1.18 mV at ss, 4.75 V, 105 C and 1.17 mV at tt, 4.75 V, -40 C, and over 16
+mismatch samples 0.93 to 0.95 mV at tt and 1.78 to 2.46 mV at ss_cold (frame bench
+with the count of 138, run outside CI with seeds 1 to 16). The bitstream bench's pattern now starts from the
+LFSR state 458, so that both levels still have valid high in the first M3's last 56
+cycles. The cost is in CI's time: side by side at tt, the cycle deck took 19,660 time
+points and 196 s against 10,016 points and 93 s (extracted mirror, ``.options
+acct``), since it reads 19.5 us after valid.

@@ -314,7 +314,8 @@ Findings on the clock and the start frame
 -----------------------------------------
 
 The plan's clock dropped to 250 kHz and its start frame gained a slew aid. A
-reviewer with no part in those changes worked the cases below through them.
+reviewer with no part in those changes worked the cases below through them. Row 28
+came later, from a run of the first M3 on 80 Ohm.
 
 .. list-table::
    :header-rows: 1
@@ -331,11 +332,10 @@ reviewer with no part in those changes worked the cases below through them.
        MP1 conducts only after about 110 us.
      - Blocks the function at ss_cold after every reset, hiccup and VDH dip
      - A slew aid in the OTA's output (``cells/pomir_start_aid.spice``) that acts
-       only outside a window of about -14 to +46 mV of INP - INN. M1 of 25, M2 of
-       30 and valid 26 cycles into the first M3, each at least 1.3 times its
-       slowest settling to 0.1 mV. Three attempts at the aid did not bring the
-       phases to 20 cycles, so they are sized from the settling
-       (``doc/startup.rst``).
+       only outside a window of about -14 to +46 mV of INP - INN. M1 of 25 and M2
+       of 30 cycles, each at least 1.3 times its slowest settling to 0.1 mV.
+       Three attempts at the aid did not bring the phases to 20 cycles, so they
+       are sized from the settling (``doc/startup.rst``).
      - Rows function and accuracy_range at ss_cold. The cycle bench prints the
        residue of the start frame's M1 and M2 (cal_a_residue_mv and
        cal_b_residue_mv). ``make findings`` case vdh_dip at tt: a VDH dip to 3.5 V
@@ -368,6 +368,12 @@ reviewer with no part in those changes worked the cases below through them.
      - The logic bench checks valid 1 ns after every rise of the flag. ``make
        wire-faults`` at tt (commit 34c5dd1, schematic): valid fell 3.2 ns after the
        flag with the RTD shorted and 2.9 ns with force_hi shorted.
+   * - 28
+     - First M3 after a start frame, VTG 3.5 V on 80 Ohm, ss, -40 C: valid rose
+       26 cycles in with VDUT 12.0 mV off.
+     - Misleads the measurement
+     - valid waits 138 cycles in that M3.
+     - Rows first_drive and first_valid_time, frame bench, three corners.
 
 Findings on the two-level drive
 -------------------------------

@@ -6,7 +6,7 @@ module pomir_sequencer #(
     parameter int CAL           = 25,
     parameter int GAP           = 2,
     parameter int DRIVE         = 194,
-    parameter int SETTLE_START  = 26,
+    parameter int SETTLE_START  = 138,
     parameter int SETTLE        = 5,
     parameter int SETTLE_LEVEL  = 14,
     parameter int LIMIT_BLANK   = 3,
@@ -374,6 +374,9 @@ module pomir_sequencer #(
     // A synchronised flag would leave valid high for 8 to 12 us into a short at
     // 250 kHz. The clear is released while the synchronised copy of the flag
     // still holds the flop's input low, so the release meets no rising input.
+    // The first M3 after a start frame starts from the M2 level left on C3, and
+    // near dropout (VTG 3.5 V on 80 Ohm at ss, -40 C) the drive needs about 106
+    // cycles to settle within 0.1 mV, so valid waits SETTLE_START cycles there.
     assign valid_clear = !run_n || limit;
 
     always_ff @(posedge clk or posedge valid_clear) begin

@@ -137,10 +137,12 @@ C3 would keep. INN has its own VREF3 control (ref3), apart from SA's phi1. In re
 every switch is open, and through the hiccup the nodes stay on the references.
 
 IMEAS equals VTG/(32 R) only in M3, so you must sample it only while valid is high.
-valid rises 5 cycles (20 us) into M3, and 26 cycles (104 us) into the first M3 after
-reset. The limit flag clears valid at once, without waiting for the clock: in the
-wire-fault runs valid fell 2.9 to 3.2 ns after the flag rose (`make wire-faults` at
-tt, schematic, commit 34c5dd1).
+valid rises 5 cycles (20 us) into M3, and 138 cycles (552 us) into the first M3 after
+a start frame, because that M3 starts from the M2 level on C3, and near dropout (VTG
+3.5 V on 80 Ohm at ss, -40 C) the drive needs 106 cycles to settle within 0.1 mV.
+The limit flag clears valid at once, without waiting for the clock: in the wire-fault
+runs valid fell 2.9 to 3.2 ns after the flag rose (`make wire-faults` at tt,
+schematic, commit 34c5dd1).
 
 The start frame has a slew aid (`cells/pomir_start_aid.spice`). An undegenerated
 PMOS pair senses INP - INN, and only the part of its current beyond a fixed share of
