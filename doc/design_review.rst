@@ -148,7 +148,7 @@ Findings on the built circuit
 These findings came from a review of the circuit as built at three corners on the
 schematic, and of the plan's additions for protection, start-up and the drawn
 mirror. Their runs are recorded in ``doc/wire_faults.rst``, ``doc/startup.rst`` and
-``doc/crossings.rst``.
+``doc/crossings.rst``. Row U came later, from runs of the conditions of use.
 
 .. list-table::
    :header-rows: 1
@@ -233,6 +233,12 @@ mirror. Their runs are recorded in ``doc/wire_faults.rst``, ``doc/startup.rst`` 
        the schematic, run one after the other. A whole CI run on a clean clone took
        54 minutes, so the 30-minute aim is still missed and stands in
        ``signoff/pending``.
+   * - U
+     - Reset released while VDH rises (first M3 440 mV off), references through
+       100 Ohm (4.97 mV off), references up before VDH (293 mA into VDH).
+     - Fails in use
+     - The datasheet and README state each condition of use.
+     - None, documents only.
 
 Findings on the plan's additions
 --------------------------------

@@ -1,10 +1,11 @@
 Start-up
 ========
 
-POMIR starts its drive only through a start frame, and it runs that frame on every
-arrival of VDH. The VDH detector in ``pomir_supply_ok`` gives ``vdh_ok`` at the VDDL
-level, and the sequencer holds itself in reset while either ``rst_n`` or ``vdh_ok``
-is low. This page describes the detector, the sequencer's reset, and the runs that
+POMIR starts its drive only through a start frame. Hold ``rst_n`` low until VDH is
+within its range, at power-up and whenever VDH has fallen below it, because a start
+frame that runs while VDH still rises leaves a wrong calibration. The VDH detector
+in ``pomir_supply_ok`` gives ``vdh_ok`` at the VDDL level, and the sequencer holds
+itself in reset while either ``rst_n`` or ``vdh_ok`` is low. This page describes the detector, the sequencer's reset, and the runs that
 show the start-up cases of findings 13 and 17 of the plan review. Every figure here
 is from the schematic.
 

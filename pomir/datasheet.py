@@ -48,7 +48,7 @@ PINS = [
     (("vref4",), "in", "1.9 V to VREF1", "VREF2 + VTG_L, the low level of the two-level mode"),
     (("ibias",), "in", "10 uA", "Sunk by the chip's bias from a PMOS diode in the amplifier"),
     (("atest",), "out", "0 to VDH", "Test mux output"),
-    (("vdh_ok",), "out", "VDDL", "High once VDH is up, holds the sequencer in reset until then"),
+    (("vdh_ok",), "out", "VDDL", "High once VDH passes 2.28 times VDDL, holds the sequencer in reset until then"),
     (("limit",), "out", "VDDL", "High while the current limit acts"),
     (("phi1", "phi1_n", "phi2", "phi2_n"), "in", "VDDL", "High in any M1 and any M2, for the start frame's slew aid"),
     (("sa_h", "sa_h_n", "sa_l", "sa_l_n", "sb_h", "sb_h_n", "sb_l", "sb_l_n"), "in", "VDDL",
@@ -618,9 +618,11 @@ def render(entries, verdicts, corners, name, command, folder, corner, pending):
             ["M3", str(parameters["DRIVE"]), microseconds(parameters["DRIVE"]), "driven by the amplifier"],
             ["gap", str(parameters["GAP"]), microseconds(parameters["GAP"]), "held on C3"],
         ]),
-        "The sequencer is held in reset while rst_n or vdh_ok is low, and vdh_ok rises only once VDH is up, so "
-        "every arrival of VDH starts with a start frame. In reset drive_en is low and the pass gate is pulled "
-        "to VDH, so no current flows in the RTD. " + protection_text(parameters, sequencer),
+        "The sequencer is held in reset while rst_n or vdh_ok is low. vdh_ok rises at 2.28 times VDDL, which "
+        "can lie below VDH's range, so hold rst_n low until VDH is within its range, at power-up and whenever "
+        "VDH has fallen below it. A start frame that runs while VDH still rises leaves a wrong calibration, and "
+        "the first M3 after it fails the 3 mV row with valid high. In reset drive_en is low and the pass gate is "
+        "pulled to VDH, so no current flows in the RTD. " + protection_text(parameters, sequencer),
         "",
         "Pins",
         "----",
@@ -639,7 +641,11 @@ def render(entries, verdicts, corners, name, command, folder, corner, pending):
             ["VTG", span(*ranges["VTG"], "V", volts)],
             ["RTD", span(*ranges["RTD"], "Ohm") + ", 1 Ohm in each wire"],
             ["Clock", f"{clock_khz():g} kHz"],
+            ["Reference source impedance", "at most 10 Ohm"],
         ]),
+        "No reference may rise above VDH, before VDH arrives either, because each reference pin then conducts "
+        "into VDH through junctions, limited only by its source impedance.",
+        "",
         "Every figure below was taken with the references fed through 10 Ohm, ibias from a current source "
         "with 10 MOhm across it, the clock with 2 ns edges through 50 Ohm, imeas returned to VDH through "
         "1 kOhm and atest loaded with 10 MOhm and 20 pF. The rows are judged at these corners:",
@@ -650,9 +656,12 @@ def render(entries, verdicts, corners, name, command, folder, corner, pending):
         "",
         "IMEAS equals VTG/(32 R) only in M3, so you must sample it only while valid is high. valid rises "
         f"{parameters['SETTLE']} cycles into M3 ({parameters['SETTLE_START']} cycles into the first M3 after "
-        "reset) and falls as M3 ends" + (", and it stays low while limit is high." if "limit" in sequencer else ".")
-        + " Give the references time to settle before reset is released, because the start frame calibrates "
-        "against them.",
+        "a start frame) and falls as M3 ends" + (", and it stays low while limit is high." if "limit" in sequencer else ".")
+        + " Release reset only once the references have settled and VDH is within its range, because the start "
+        "frame calibrates against both.",
+        "",
+        "Feed each reference from 10 Ohm or less. VREF1 and VREF2 carry the level-shift currents, and their "
+        "drop in a larger impedance adds to the error (at 100 Ohm it fails the 3 mV row).",
         "",
         "The mirror ratio is 32 only nominally, so you trim the gain once at one point. Put a known resistor "
         "R0 in place of the RTD, read IMEAS0 at the VTG that you will use, and compute the gain "

@@ -165,8 +165,9 @@ and force_lo to sense_lo, so an open sense wire falls back to two-wire sensing.
 
 pomir_supply_ok compares 0.44 of VDH with VDDL and raises vdh_ok at 2.28 times
 VDDL (3.68 to 4.51 V of VDH over the VDDL range), with about 0.1 V of hysteresis.
-Every arrival of VDH, including a dip below that threshold, therefore runs a start
-frame. The start-up cases and the drive from a pass gate at VDH are recorded in
+Hold rst_n low until VDH is within its range, at power-up and whenever VDH has fallen
+below it, since a start frame that runs while VDH still rises leaves a wrong
+calibration. The start-up cases and the drive from a pass gate at VDH are recorded in
 `doc/startup.rst`.
 
 ## Ports
@@ -178,10 +179,10 @@ frame. The start-up cases and the drive from a pass gate at VDH are recorded in
 | force_hi, sense_hi | out, in | up to VDH | Pass drain to the RTD top, and its sense wire |
 | force_lo, sense_lo | in, in | 0.6 to 1.0 V | RTD return into the mirror, and its sense wire |
 | imeas | out | 2 V to VDH | Mirror output, sinks IRTD/32 |
-| vref1, vref2, vref3 | in | | VREF2 = 0.9 V, VREF1 = VREF2 + VTG, VREF3 = 0.7 V |
+| vref1, vref2, vref3 | in | | VREF2 = 0.9 V, VREF1 = VREF2 + VTG, VREF3 = 0.7 V. No reference may rise above VDH, before VDH arrives either, because each reference pin then conducts into VDH through junctions, limited only by its source impedance |
 | ibias | in | | 10 uA sunk by the chip's bias from a PMOS diode in pomir_ota |
 | atest | out | | Test mux output |
-| vdh_ok | out | VDDL | High once VDH is up; holds the sequencer in reset until then |
+| vdh_ok | out | VDDL | High once VDH passes 2.28 times VDDL; holds the sequencer in reset until then |
 | limit | out | VDDL | High while the current limit acts |
 | phi1, phi2, phi3, phi12, phi23, ref3, s3, drive_en and their _n | in | VDDL | Sequencer controls in both polarities |
 | mux_en, t0 to t3 and their _n | in | VDDL | Test mux controls from the sequencer |
