@@ -31,7 +31,7 @@ vclk clk_src 0 pulse(0 {vddl} 1u 2n 2n 1998n 4u)
 .meas tran cal_a_residue_mv param='((inp_a - inn_a) - (inp_a0 - inn_a0)) * 1000'
 .meas tran cal_b_residue_mv param='((inp_b - inn_b) - (inp_b0 - inn_b0)) * 1000'
 
-* Drive error and IMEAS 100 us into M3
+* Drive error and IMEAS 19.5 us after valid rises
 .meas tran rtd_hi_v find v(rtd_hi) at={t_read}
 .meas tran rtd_lo_v find v(rtd_lo) at={t_read}
 .meas tran valid_level find v(valid) at={t_read}

@@ -745,12 +745,12 @@ def plot_vdut_error(entries, name, path):
     if limit is not None:
         axes.axhline(limit, color="grey", linestyle=":", linewidth=1, label="limit")
     axes.set_xlabel("VTG (V)")
-    axes.set_ylabel("|VDUT - VTG| 100 us into M3 (mV)")
+    axes.set_ylabel("|VDUT - VTG| 19.5 us after valid (mV)")
     axes.set_ylim(bottom=0)
     axes.set_title("POMIR drive error after calibration, 128 Ohm, schematic with the extracted mirror", fontsize=10)
     axes.legend()
     worst_value = max(value for points in curves.values() for value in points.values())
-    save(figure_, path, f"|VDUT - VTG| 100 us into M3 after calibration against VTG at each corner, 128 Ohm, "
+    save(figure_, path, f"|VDUT - VTG| 19.5 us after valid rises in the first M3 against VTG at each corner, 128 Ohm, "
          f"largest {number(worst_value)} mV.", WITH_MIRROR, name)
 
 
@@ -883,8 +883,9 @@ class Plots:
             raise DatasheetError(f"{SEQUENCER_VVP} is missing; run make rtl")
         folder = self.folder("frame")
         deck = self.deck("frame", folder, {"vtg": 2.5, "rtd": 128})
-        # Keep drive_error, since the bench's own measures read it.
-        saved = ".save v(rtd_hi) v(rtd_lo) v(imeas) v(vdh) v(phi1) v(phi2) v(phi3) v(valid) v(drive_error)"
+        # Keep drive_error and the valid-gated vectors, since the bench's own measures read them.
+        saved = (".save v(rtd_hi) v(rtd_lo) v(imeas) v(vdh) v(phi1) v(phi2) v(phi3) v(valid) v(drive_error)"
+                 " v(valid_on) v(valid_error)")
         deck, count = re.subn(r"(?m)^\.save .*$", saved, deck)
         if count != 1:
             raise DatasheetError("the frame bench no longer has one .save line to replace")

@@ -72,7 +72,8 @@ def main(argv=None):
         if not (BUILD / "rtl/pomir_sequencer.vvp").is_file():
             raise kit.SetupError("build/rtl/pomir_sequencer.vvp is missing; run make rtl")
         deck = ngspice.compose("cycle", arguments.corner, temp, parameters, folder=folder)
-        print("sim: running ngspice through power-up, the start frame and 100 us of M3 (a few minutes)", flush=True)
+        print("sim: running ngspice through power-up, the start frame and the first M3 to 19.5 us after valid rises "
+              "(a few minutes)", flush=True)
         figures, seconds = ngspice.figures(deck, folder, "cycle", raw=True)
         print(f"sim: ngspice took {seconds:.0f} s", flush=True)
         for name in ("cal_a_input_mv", "cal_a_residue_mv", "cal_b_input_mv", "cal_b_residue_mv", "vdut_error_mv", "vdut_valid_error_mv", "imeas_ua", "r_read_ohm"):
