@@ -442,5 +442,5 @@ new mode depends on. The rows below give each case with the run that covers it.
        stepping by 0.15 V in a held slot and reports the change of the record's
        energy against level_now's count.
      - ``make bitstream`` at tt (schematic with the extracted mirror, commit
-       57a7d4a): the record of 21 bits ran 4,112 ppm below level_now's count
-       without the step and 4,901 ppm above it with the step, a move of 9,013 ppm.
+       48c6924): the record of 21 bits ran 5,011 ppm below level_now's count
+       without the step and 2,827 ppm above it with the step, a move of 7,838 ppm.

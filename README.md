@@ -109,7 +109,7 @@ with their reasons in `signoff/pending`.
 
 ![VDUT, IMEAS and the modes from power-up into the first M3](doc/cycle_tt.png)
 
-The plot was written by `make sim CORNER=tt VDH=5.0 TEMP=27` from the schematic at commit ffccb43. In
+The plot was written by `make sim CORNER=tt VDH=5.0 TEMP=27` from the schematic at commit 90d2b82. In
 the start frame's M2 the OTA already drives the pass gate, so VDUT is near VTG when
 the first M3 begins. As the slew aid pulls the pass gate down early in that M2, VDUT
 overshoots VTG by about 0.2 V for a few microseconds, while valid is low.
@@ -342,16 +342,16 @@ A step from L to H is the slower one. The largest VTG_H for which the drive is w
 | 128 Ohm | 3.0 V | 8.8 us (ss_cold) | 3.25 V takes 11.1 us at ss_cold, 3.5 V 40.3 us |
 | 160 Ohm | 3.25 V | 9.96 us (ss_cold) | 3.5 V takes 10.3 us at tt |
 
-`make bitstream` at tt (schematic with the extracted mirror, commit 57a7d4a) ran the
+`make bitstream` at tt (schematic with the extracted mirror, commit 48c6924) ran the
 bitstream bench, 21 bits of a fixed pseudo-random pattern at 10 kHz through the
 two-level start frame and a regular frame of each level, and then the same run with
 VDH stepping by 0.15 V at 1,329 us, inside the first regular frame's M1 while C3
-holds the drive. The energy delivered to the RTD over the 21 bits was 4,112 ppm below
-the energy that level_now counts in the plain run and 4,901 ppm above it with the
-step, so the step in a held slot moved the record by 9,013 ppm. The held drive
+holds the drive. The energy delivered to the RTD over the 21 bits was 5,011 ppm below
+the energy that level_now counts in the plain run and 2,827 ppm above it with the
+step, so the step in a held slot moved the record by 7,838 ppm. The held drive
 follows VDH through the pass device's output conductance, and every later held slot
 at the stepped VDH keeps part of that move. Against the asked bits (level rather than
-level_now) the record differs by 9.6 %, since the held slots deliver the last M3's
+level_now) the record differs by 6.7 %, since the held slots deliver the last M3's
 level whatever the modulator asks.
 
 ![Two-level drive under a 10 kHz bitstream](doc/bitstream_tt.png)
@@ -461,9 +461,11 @@ the single-level sweep at the same VTG: CA_L at VTG_L 1.0 V is 1.2557 V at tt ag
 1.2539 to 1.2564 V, and 1.3779 V at ss, -40 C against 1.3776 V. Both lie inside CA's
 kept range of 1.05 to 1.85 V, so the range stays as it is.
 
-The reads below come from `make tester-levels` on the schematic at commit 1ba916d,
-VTG_H 3.5 V, VTG_L 1.0 V and 128 Ohm, and every one of them lies in its window. Each
-node's own value is given next to its read.
+The reads below come from `make tester-levels` on the schematic, VTG_H 3.5 V, VTG_L
+1.0 V and 128 Ohm, and every one of them lies in its window. Each node's own value is
+given next to its read. The tt column was run at commit 90d2b82, with valid's count
+after a start frame at 138 cycles, so the held M3 runs 448 us longer before its reads.
+The ss_cold column is from commit 1ba916d, with the count at 26, and was not run again.
 
 | Read | tt (5.0 V, 27 C) | ss_cold (4.75 V, -40 C) |
 |---|---|---|
@@ -476,18 +478,18 @@ node's own value is given next to its read.
 | OTA output in the held M3 at level H, read (node) | 2.1040 V (3.5785) | 1.6104 V (3.0801) |
 | Pass gate in the held M3 at level H, read (node) | 2.0385 V (3.5785) | 1.5541 V (3.0801) |
 | Mode and level pins at the reads, valid at each IMEAS | 1.80 V | 1.62 V |
-| VDUT error in the held M3 at level H | -0.783 mV | -1.149 mV |
+| VDUT error in the held M3 at level H | -0.789 mV | -1.149 mV |
 | VDUT error in the free M3 at level H | -0.777 mV | -1.155 mV |
-| VDUT error in the free M3 at level L | -0.044 mV | -0.157 mV |
+| VDUT error in the free M3 at level L | -0.037 mV | -0.157 mV |
 | IMEAS at level H, against 854.492 uA | 854.237 uA | 854.150 uA |
-| IMEAS at level L, against 244.141 uA | 244.075 uA | 244.048 uA |
+| IMEAS at level L, against 244.141 uA | 244.076 uA | 244.048 uA |
 | Gain trim at level H | 1.000299 | 1.000401 |
-| Gain trim at level L | 1.000269 | 1.000380 |
+| Gain trim at level L | 1.000265 | 1.000380 |
 | Free M3's start against the schedule | +0.0 us | +0.0 us |
 | Valid low at the change to level L | 14.0 cycles | 14.0 cycles |
-| ngspice time | 417 s | 432 s |
+| ngspice time | 608 s | 432 s |
 
-The two runs went side by side, one thread each. ff_hot has not been run in this mode.
+The tt run went beside three other ngspice runs and the ss_cold run beside one, one thread each. ff_hot has not been run in this mode.
 
 ## Layout of the project
 
