@@ -265,4 +265,6 @@ points, 35,726 iterations and 91 s of analysis, and the count of 138 took 19,660
 points, 69,556 iterations and 193 s, with |VDUT - VTG| at 0.5182 and 0.5187 mV. The
 frame bench's length does not depend on the count. The new rows first_drive and
 first_valid_time run the frame bench at VTG 3.5 V on 80 Ohm at the three corners, a
-run of about 230 to 300 s each on the schematic here.
+run of about 230 to 300 s each on the schematic here. In the CI run of 352d6ee the
+simulation summed 14,848 s against 8,852 s at 57a7d4a, with the cycle runs at 222 s
+each against 107 s (the README's per-bench table).

@@ -24,7 +24,7 @@ SystemVerilog sequencer repeats M1 and M2 every millisecond.
 
 Every figure below comes from one whole run of `signoff run signoff/pomir.toml` and
 `signoff run signoff/pomir_mirror.toml` in the CI run on a clean clone of commit
-d0fce7d, as CI runs them. The sense
+352d6ee, as CI runs them. The sense
 mirror is drawn, so every run simulates its extracted layout (capacitance only),
 while the other blocks are simulated from their schematics. A figure marked
 schematic and extracted mirror comes from such a run. The corners are those of
@@ -33,11 +33,13 @@ schematic and extracted mirror comes from such a run. The corners are those of
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| \|VDUT - VTG\| 19.5 us after valid rises in the first M3, VTG 2.5 V, 128 Ohm (function) | 3 mV | 0.52 | 0.65 | 0.40 | cycle | schematic, extracted mirror |
-| \|VDUT - VTG\| at VTG 1.0 V (accuracy_range) | 3 mV | 0.070 | 0.19 | 0.35 | cycle | schematic, extracted mirror |
-| \|VDUT - VTG\| at VTG 3.5 V (accuracy_range), limit built | 3 mV | 0.78 | 1.16 | 0.65 | cycle | schematic, extracted mirror |
+| \|VDUT - VTG\| 19.5 us after valid rises in the first M3, VTG 2.5 V, 128 Ohm (function) | 3 mV | 0.52 | 0.64 | 0.42 | cycle | schematic, extracted mirror |
+| \|VDUT - VTG\| at VTG 1.0 V (accuracy_range) | 3 mV | 0.066 | 0.18 | 0.34 | cycle | schematic, extracted mirror |
+| \|VDUT - VTG\| at VTG 3.5 V (accuracy_range), limit built | 3 mV | 0.79 | 1.16 | 0.68 | cycle | schematic, extracted mirror |
 | \|VDUT - VTG\| over 16 mismatch samples (accuracy_mismatch) | 3 mV | 0.51 to 0.52 | | | cycle | schematic, extracted mirror |
-| \|VDUT - VTG\| as valid rises (project row valid_settled) | 3 mV | 0.52 | 0.65 | 0.40 | cycle | schematic, extracted mirror |
+| \|VDUT - VTG\| as valid rises (project row valid_settled) | 3 mV | 0.52 | 0.64 | 0.42 | cycle | schematic, extracted mirror |
+| Largest \|VDUT - VTG\| while valid is high in the first M3 after the start frame, VTG 3.5 V, 80 Ohm (project row first_drive) | 3 mV | 0.94 | 2.04 | 0.90 | frame | schematic, extracted mirror |
+| Time with valid high in that M3 (project row first_valid_time) | at least 20 us | 224 | 224 | 224 | frame | schematic, extracted mirror |
 | VDUT droop over a 1 ms hold at 105 C | 1 mV | 0.022 | 0.020 | 0.033 | droop | schematic, extracted mirror |
 | Measured-resistance noise, 1 Hz to 1 kHz, estimate from .noise | 4 mOhm | 1.91 | 2.13 | 1.75 | noise | schematic, extracted mirror |
 | Measured-resistance noise with the share that each calibration freezes (project row noise_total) | 4 mOhm | 2.98 | 3.03 | 3.00 | model | model, from the schematic's blocks |
@@ -46,7 +48,7 @@ schematic and extracted mirror comes from such a run. The corners are those of
 | Mirror linearity, the mirror alone (pomir_mirror configuration) | 0.2 % | 0.0020 | 0.0010 | 0.0048 | mirror | extracted mirror |
 | Drive-loop phase margin, worst of 80 and 160 Ohm, VTG 1.0 and 2.5 V | 55 deg | 67.8 | 72.6 | 58.3 | loop_drive | schematic, extracted mirror |
 | Drive-loop phase margin at VTG 3.5 V, 160 Ohm | 55 deg | 76.3 | 87.8 | 63.4 | loop_drive | schematic, extracted mirror |
-| M1 and M2 calibration loop phase margins | 45 deg | 87.5, 87.0 | 87.7, 87.3 | 87.3, 86.7 | loop_cal | schematic, extracted mirror |
+| M1 and M2 calibration loop phase margins | 45 deg | 87.4, 87.0 | 87.6, 87.2 | 87.2, 86.7 | loop_cal | schematic, extracted mirror |
 | Share of VDH power in the RTD, VTG 3.5 V, 128 Ohm, VDH 5.25 V | 62 % | 64.0 | 63.9 | 63.9 | power | schematic, extracted mirror |
 | Quiescent power, RTD and IMEAS excluded | 4 mW | 1.24 | | | power | schematic, extracted mirror |
 | Pass current with force_hi at 0 V (project rows limit_low, limit_high) | 60 to 90 mA | 78.3 | 80.0 | 74.7 | limit | schematic, extracted mirror |
@@ -62,9 +64,9 @@ schematic and extracted mirror comes from such a run. The corners are those of
 | Sequencer outputs unknown after reset (logic_reset) | 0 | 0 | | | sequencer | RTL |
 | Routing and DRC violations in the stock OpenROAD flow (flow_violations) | 0 | 0 | | | flow | sequencer's layout |
 | Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | 0 ns | 17.98 (judged once) | | | flow | sequencer's layout |
-| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | 0 ns | 0.100 | | | flow | sequencer's layout |
+| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | 0 ns | 0.136 | | | flow | sequencer's layout |
 | Two-level mode: \|VDUT - VTG_H\| with valid high after the start frame and a regular frame of level H, VTG_H 3.5 V, VTG_L 1.0 V, 128 Ohm (project row level_high) | 3 mV | 0.79 | 1.70 | 0.75 | bitstream | schematic, extracted mirror |
-| Two-level mode: \|VDUT - VTG_L\| with valid high after the start frame and a regular frame of level L (project row level_low) | 3 mV | 0.069 | 0.18 | 0.35 | bitstream | schematic, extracted mirror |
+| Two-level mode: \|VDUT - VTG_L\| with valid high after the start frame and a regular frame of level L (project row level_low) | 3 mV | 0.068 | 0.18 | 0.34 | bitstream | schematic, extracted mirror |
 | Two-level mode: \|VDUT - VTG_H\| 10 us after a level edge from L to H, 2.18 V on 80 Ohm (project row level_settle_rise_80) | 3 mV | 0.39 | 0.33 | 0.36 | level_step | schematic, extracted mirror |
 | Two-level mode: \|VDUT - VTG_L\| 10 us after a level edge from H to L, 80 Ohm (project row level_settle_fall_80) | 3 mV | 0.11 | 0.18 | 0.17 | level_step | schematic, extracted mirror |
 | Two-level mode: \|VDUT - VTG_H\| 10 us after a level edge from L to H, 3.25 V on 160 Ohm (project row level_settle_rise_160) | 3 mV | 0.31 | 2.88 | 0.24 | level_step | schematic, extracted mirror |
@@ -251,57 +253,58 @@ and prints `signoff/pending`. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 `signoff/pending`.
 
-A whole CI run on a clean clone of commit 57a7d4a took 30 minutes on this machine's 8
-cores (18:04 to 18:34 by the CI log), of which `signoff run signoff/pomir.toml` took
-25 minutes and `signoff run signoff/pomir_mirror.toml` 3. Every row passed. The
-pomir configuration ended SIGNOFF FAIL only on its faults check, because the
-level-steering fault's ss_cold run lost an operating point, and that item now stands
-in `signoff/pending`. pomir_mirror ended SIGNOFF PASS. A clean clone of 5bb5a83, which differs
-only in that pending item, then took 30 minutes again (18:42 to 19:12), met every row,
-and ended SIGNOFF OPEN for pomir and SIGNOFF PASS for pomir_mirror, summing 9,035 s.
+A whole CI run on a clean clone of commit 352d6ee with an empty HOME took 46 minutes
+on this machine's 8 cores (04:25 to 05:12 by the CI log), of which `signoff run
+signoff/pomir.toml` took 42 minutes and `signoff run signoff/pomir_mirror.toml` 3.
+Every row passed, including the new rows first_drive and first_valid_time. pomir ended
+SIGNOFF OPEN, since its only failure is the level-steering fault that stands in
+`signoff/pending`, pomir_mirror ended SIGNOFF PASS, and `.ci/run` exited 0.
 
-The simulation summed 8,852 s against 3,604 s at d0fce7d. The bitstream bench adds
-1,959 s, the other two-level benches and the new fault 752 s, and the cycle runs
-took 107 s each against 60 s at d0fce7d. The cycle deck's time points barely moved
-(10,016 against 9,951 side by side at tt, `doc/ci_time.rst`), so most of that rise is
-time per point, which was not traced beyond the added devices. The sum is 81 % of
-ba85e45's 10,943 s, far from the aim of 30 %. A machine three times slower with 2
-cores would need about 3.7 hours, beyond the 120 minutes that CI allows, and
-`signoff/pending` records it.
+The simulation summed 14,848 s against 8,852 s at 57a7d4a. Valid now rises 138
+cycles into the first M3 after a start frame instead of 26, and the cycle, power and
+model decks read after it, so the cycle runs took 222 s each against 107 s (19,660
+against 10,016 time points side by side at tt, `doc/ci_time.rst`), the power runs
+234 s against 135 s and the model runs 276 s against 173 s. The frame bench runs at
+three more points for first_drive (six runs of 411 s against three of 327 s).
+Benches whose runs kept their length ran slower too (bitstream 820 s against 653 s,
+droop 128 s against 95 s), which was not traced. The sum is 136 % of ba85e45's
+10,943 s, far from the aim of 30 %. A machine three times slower with 2 cores would
+need about 6.2 hours, beyond the 120 minutes that CI allows, and `signoff/pending`
+records it.
 
 `make ci-times` reads every run's own time from the sign-off folders. From that CI
 run:
 
 | Bench | Runs | Seconds a run | Seconds | Share |
 |---|---|---|---|---|
-| pomir: cycle | 25 | 107 | 2676 | 30.2 % |
-| pomir: bitstream | 3 | 653 | 1959 | 22.1 % |
-| pomir: frame | 3 | 327 | 982 | 11.1 % |
-| pomir: power | 4 | 135 | 539 | 6.1 % |
-| pomir: model | 3 | 173 | 520 | 5.9 % |
-| pomir: level_step | 8 | 51 | 406 | 4.6 % |
-| pomir: loop_drive | 15 | 23 | 352 | 4.0 % |
-| pomir: droop | 3 | 95 | 285 | 3.2 % |
-| pomir: faults/level_steering/level_step | 3 | 60 | 180 | 2.0 % |
-| pomir: level_droop | 1 | 166 | 166 | 1.9 % |
-| pomir: model_range | 3 | 52 | 156 | 1.8 % |
-| pomir: faults/hold_cap_a/model_range | 3 | 47 | 141 | 1.6 % |
-| pomir: flow | 1 | 126 | 126 | 1.4 % |
-| pomir_mirror: mirror | 3 | 30 | 91 | 1.0 % |
-| pomir: mirror | 35 | 3 | 91 | 1.0 % |
-| pomir: loop_cal | 3 | 22 | 66 | 0.7 % |
-| pomir: noise | 3 | 17 | 50 | 0.6 % |
-| pomir: sequencer | 1 | 17 | 17 | 0.2 % |
-| pomir: limit_loop | 3 | 5 | 15 | 0.2 % |
-| pomir: faults/sequencer_gap/sequencer | 1 | 14 | 14 | 0.2 % |
-| pomir: faults/pass_replica_ratio/limit | 3 | 2 | 7 | 0.1 % |
-| pomir: limit | 3 | 2 | 7 | 0.1 % |
-| pomir: offset | 16 | 0 | 4 | 0.0 % |
-| all | 146 | | 8852 | 100 % |
+| pomir: cycle | 25 | 222 | 5554 | 37.4 % |
+| pomir: frame | 6 | 411 | 2463 | 16.6 % |
+| pomir: bitstream | 3 | 820 | 2459 | 16.6 % |
+| pomir: power | 4 | 234 | 935 | 6.3 % |
+| pomir: model | 3 | 276 | 829 | 5.6 % |
+| pomir: level_step | 8 | 58 | 466 | 3.1 % |
+| pomir: droop | 3 | 128 | 384 | 2.6 % |
+| pomir: loop_drive | 15 | 25 | 370 | 2.5 % |
+| pomir: level_droop | 1 | 246 | 246 | 1.7 % |
+| pomir: faults/level_steering/level_step | 3 | 79 | 236 | 1.6 % |
+| pomir: faults/hold_cap_a/model_range | 3 | 59 | 178 | 1.2 % |
+| pomir: model_range | 3 | 58 | 175 | 1.2 % |
+| pomir: flow | 1 | 166 | 166 | 1.1 % |
+| pomir_mirror: mirror | 3 | 34 | 103 | 0.7 % |
+| pomir: mirror | 35 | 3 | 93 | 0.6 % |
+| pomir: loop_cal | 3 | 21 | 64 | 0.4 % |
+| pomir: noise | 3 | 20 | 59 | 0.4 % |
+| pomir: faults/sequencer_gap/sequencer | 1 | 18 | 18 | 0.1 % |
+| pomir: sequencer | 1 | 15 | 15 | 0.1 % |
+| pomir: limit_loop | 3 | 5 | 14 | 0.1 % |
+| pomir: faults/pass_replica_ratio/limit | 3 | 3 | 9 | 0.1 % |
+| pomir: limit | 3 | 3 | 8 | 0.1 % |
+| pomir: offset | 16 | 0 | 5 | 0.0 % |
+| all | 149 | | 14848 | 100 % |
 
 The whole-circuit decks (cycle, bitstream, frame, power, droop, level_droop and the
-model's own cycle run) take 81 % of the simulation. `doc/ci_time.rst` gives where a cycle run spends its
-time and what was tried.
+model's own cycle run) take 87 % of the simulation. `doc/ci_time.rst` gives where a
+cycle run spends its time and what was tried.
 
 ## Two-level mode
 
