@@ -39,7 +39,7 @@ schematic and extracted mirror comes from such a run. The corners are those of
 | \|VDUT - VTG\| over 16 mismatch samples (accuracy_mismatch) | 3 mV | 0.51 to 0.52 | | | cycle | schematic, extracted mirror |
 | \|VDUT - VTG\| as valid rises (project row valid_settled) | 3 mV | 0.52 | 0.64 | 0.42 | cycle | schematic, extracted mirror |
 | Largest \|VDUT - VTG\| while valid is high in the first M3 after the start frame, VTG 3.5 V, 80 Ohm (project row first_drive) | 3 mV | 0.94 | 2.04 | 0.90 | frame | schematic, extracted mirror |
-| Time with valid high in that M3 (project row first_valid_time) | at least 20 us | 224 | 224 | 224 | frame | schematic, extracted mirror |
+| Time with valid high in that M3 (project row first_valid_time) | 20 us | 224 | 224 | 224 | frame | schematic, extracted mirror |
 | VDUT droop over a 1 ms hold at 105 C | 1 mV | 0.022 | 0.020 | 0.033 | droop | schematic, extracted mirror |
 | Measured-resistance noise, 1 Hz to 1 kHz, estimate from .noise | 4 mOhm | 1.91 | 2.13 | 1.75 | noise | schematic, extracted mirror |
 | Measured-resistance noise with the share that each calibration freezes (project row noise_total) | 4 mOhm | 2.98 | 3.03 | 3.00 | model | model, from the schematic's blocks |
