@@ -23,7 +23,7 @@ vtsel0 tsel0_src 0 0
 * Bitstream at 10 kHz from 510 us, 1 for VTG_H
 * The bits are those of the 9-bit LFSR x^9 + x^5 + 1 from the state 458, which holds each level for two
 * bits or more in every M3 of the run, so that valid rises at both levels. The first M3 has valid only in
-* its last 56 cycles, after the start frame's settling count.
+* its last 55 cycles, after the start frame's settling count.
 * 010100111011010001111001
 vlevel level_src 0 pwl(0 0 610u 0 610.002u {vddl} 710u {vddl} 710.002u 0 810u 0 810.002u {vddl}
 + 910u {vddl} 910.002u 0 1110u 0 1110.002u {vddl} 1410u {vddl} 1410.002u 0 1510u 0 1510.002u {vddl}

@@ -1,7 +1,7 @@
 * POMIR frame schedule at 250 kHz
 
 * Sequencer counts, as in rtl/pomir_sequencer.sv
-.param start_a=25 start_b=30 cal=25 gap=2 drive=194 settle_start=138 settle=5 settle_level=14
+.param start_a=25 start_b=30 cal=25 gap=2 drive=194 settle_start=139 settle=5 settle_level=14
 .param clock_period=4u
 
 * Start frame from the reset release at 38 us

@@ -6,7 +6,7 @@ module pomir_sequencer #(
     parameter int CAL           = 25,
     parameter int GAP           = 2,
     parameter int DRIVE         = 194,
-    parameter int SETTLE_START  = 138,
+    parameter int SETTLE_START  = 139,
     parameter int SETTLE        = 5,
     parameter int SETTLE_LEVEL  = 14,
     parameter int LIMIT_BLANK   = 3,
@@ -375,7 +375,7 @@ module pomir_sequencer #(
     // 250 kHz. The clear is released while the synchronised copy of the flag
     // still holds the flop's input low, so the release meets no rising input.
     // The first M3 after a start frame starts from the M2 level left on C3, and
-    // near dropout (VTG 3.5 V on 80 Ohm at ss, -40 C) the drive needs about 106
+    // near dropout (VTG 3.5 V on 80 Ohm at ss, -40 C) the drive needs up to 106.5
     // cycles to settle within 0.1 mV, so valid waits SETTLE_START cycles there.
     assign valid_clear = !run_n || limit;
 

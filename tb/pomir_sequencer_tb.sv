@@ -10,7 +10,7 @@ module pomir_sequencer_tb;
     localparam int GAP          = 2;
     localparam int DRIVE        = 194;
     localparam int FRAME        = 250;
-    localparam int SETTLE_START = 138;
+    localparam int SETTLE_START = 139;
     localparam int SETTLE       = 5;
     localparam int SETTLE_LEVEL = 14;
     localparam int LIMIT_BLANK  = 3;
