@@ -256,13 +256,14 @@ cosimulation did not help. The clock stays an analog pulse through a kit buffer.
 Valid's count after a start frame
 ---------------------------------
 
-valid now rises 138 cycles into the first M3 after a start frame instead of 26, so
+valid now rises 139 cycles into the first M3 after a start frame instead of 26, so
 every deck that reads after valid in that M3 (the cycle runs, the power runs and the
-model's own cycle run) runs 448 us longer. Side by side at tt on this machine, from
+model's own cycle run) runs 452 us longer. Side by side at tt on this machine, from
 the deck that ``ngspice.compose`` makes for the cycle bench at VTG 2.5 V and 128 Ohm
 with the extracted mirror and ``.options acct``, the count of 26 took 10,016 time
-points, 35,726 iterations and 91 s of analysis, and the count of 138 took 19,660
-points, 69,556 iterations and 193 s, with |VDUT - VTG| at 0.5182 and 0.5187 mV. The
+points, 35,726 iterations and 143 s of analysis, and the count of 139 took 19,751
+points, 69,859 iterations and 258 s, with |VDUT - VTG| at 0.5182 and 0.5187 mV. Seven
+other ngspice runs shared the machine, so the seconds are longer than in CI. The
 frame bench's length does not depend on the count. The new rows first_drive and
 first_valid_time run the frame bench at VTG 3.5 V on 80 Ohm at the three corners, a
 run of about 230 to 300 s each on the schematic here. In the CI run of 352d6ee the

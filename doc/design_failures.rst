@@ -407,15 +407,17 @@ sized on 128 Ohm, where the first M3 settles in 19.4 cycles, and the cycle bench
 capacitance on the pass gate, which the phase margin and the hold set, or a wider
 pass device.
 
-Fix: valid rises 138 cycles into the first M3 after every start frame, 1.3 times the
-106 cycles, the rule of the other start-frame counts. The frame bench prints the
+Fix: valid rises 139 cycles into the first M3 after every start frame, 1.3 times the
+slowest settling found, the rule of the other start-frame counts. A first count of
+138 was sized from the corner alone and left only 29.6 % margin on the slowest of 16
+mismatch samples at ss_cold, which needs 106.5 cycles. The frame bench prints the
 largest error with valid high over the whole first M3, judged at VTG 3.5 V on 80 Ohm
 at the three corners (rows first_drive and first_valid_time). On the schematic at
 VTG 3.5 V and 80 Ohm the row gives 2.04 mV at ss_cold, 0.94 mV at tt, 0.90 mV at
 ff_hot, 1.18 mV at ss, 4.75 V, 105 C and 1.17 mV at tt, 4.75 V, -40 C, and over 16
 mismatch samples 0.93 to 0.95 mV at tt and 1.78 to 2.46 mV at ss_cold (frame bench
-with the count of 138, run outside CI with seeds 1 to 16). The bitstream bench's pattern now starts from the
-LFSR state 458, so that both levels still have valid high in the first M3's last 56
-cycles. The cost is in CI's time: side by side at tt, the cycle deck took 19,660 time
-points and 196 s against 10,016 points and 93 s (extracted mirror, ``.options
-acct``), since it reads 19.5 us after valid.
+with the count of 139, run outside CI with seeds 1 to 16). The bitstream bench's
+pattern now starts from the LFSR state 458, so that both levels still have valid
+high in the first M3's last 55 cycles. The cost is in CI's time: side by side at tt, the cycle
+deck took 19,751 time points against 10,016 (extracted mirror, ``.options acct``,
+``doc/ci_time.rst``), since it reads 19.5 us after valid.

@@ -378,7 +378,7 @@ came later, from a run of the first M3 on 80 Ohm.
      - First M3 after a start frame, VTG 3.5 V on 80 Ohm, ss, -40 C: valid rose
        26 cycles in with VDUT 12.0 mV off.
      - Misleads the measurement
-     - valid waits 138 cycles in that M3.
+     - valid waits 139 cycles in that M3.
      - Rows first_drive and first_valid_time, frame bench, three corners.
 
 Findings on the two-level drive
@@ -442,5 +442,5 @@ new mode depends on. The rows below give each case with the run that covers it.
        stepping by 0.15 V in a held slot and reports the change of the record's
        energy against level_now's count.
      - ``make bitstream`` at tt (schematic with the extracted mirror, commit
-       48c6924): the record of 21 bits ran 5,011 ppm below level_now's count
+       8c127be): the record of 21 bits ran 5,011 ppm below level_now's count
        without the step and 2,827 ppm above it with the step, a move of 7,838 ppm.

@@ -64,12 +64,13 @@ takes one input vector, ``{clk, rst_n, vdh_ok}``, and ``benches/power_up.sp`` br
 at 38 us, and with the 250 kHz clock phi1 rises on the fourth clock edge after, at 53 us.
 
 The start frame holds M1 for 25 cycles and M2 for 30 (``CAL_START_A`` and
-``CAL_START_B``), and valid rises 138 cycles into the first M3 (``SETTLE_START``). Each
+``CAL_START_B``), and valid rises 139 cycles into the first M3 (``SETTLE_START``). Each
 count is 1.3 times or more the cycles that its phase needs to settle within 0.1 mV at
 its slowest case: M1 18.4 cycles at ff_hot, VTG 1.0 V and M2 22.7 cycles at ss_cold
 (cycle bench with the slew aid, raw files read by hand, schematic with the extracted
-mirror), and the first M3 106.0 cycles at ss_cold, VTG 3.5 V on 80 Ohm (frame bench,
-raw file read by a script, schematic). The first M3 starts from the M2 output level
+mirror), and the first M3 106.5 cycles at ss_cold, VTG 3.5 V on 80 Ohm, on the slowest
+of 16 mismatch samples (106.0 without mismatch; frame bench, raw files read by a
+script, schematic). The first M3 starts from the M2 output level
 that C3 holds, and on 80 Ohm at VTG 3.5 V the pass device works near dropout, where
 the drive loop settles slowly. ``doc/design_failures.rst`` gives the reasons for the
 slew aid and for that count.
@@ -82,13 +83,13 @@ case with ``build/venv/bin/python -m pomir.findings --corner tt CASE``. A case f
 unless a start frame of 25 and 30 cycles runs after its event and VDUT lies within
 3 mV of VTG as valid rises and at the end of the run.
 
-With the 250 kHz clock, the slew aid and valid 138 cycles into the first M3 only two
+With the 250 kHz clock, the slew aid and valid 139 cycles into the first M3 only two
 cases were rerun, at tt (schematic, the cells of commit 8889ed9 with ``SETTLE_START``
-at 138). In nominal the start frame's M1 begins at 53.0 us, M3 at 289.0 us
-and valid rises at 841.0 us with VDUT 0.519 mV from VTG. In vdh_dip, VDH falls to
-3.5 V for 10 us 115 us into the first M3, the sequencer is reset, and a new start
-frame begins at 429.0 us with M1 of 25 and M2 of 30 cycles. Valid rises again at
-1217.0 us with VDUT 0.513 mV from VTG, the same as after power-up. The other cases
+at 139). In nominal the start frame's M1 begins at 53.0 us, M3 at 289.0 us and valid
+rises at 845.0 us with VDUT 0.519 mV from VTG. In vdh_dip, VDH falls to 3.5 V for
+10 us 115 us into the first M3, the sequencer is reset, and a new start frame begins
+at 429.0 us with M1 of 25 and M2 of 30 cycles. Valid rises again at 1221.0 us with
+VDUT 0.513 mV from VTG, the same as after power-up. The other cases
 were not rerun, so the table below still holds the runs at 1 MHz with a start frame
 of 150 and 250 cycles.
 

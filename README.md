@@ -111,7 +111,7 @@ with their reasons in `signoff/pending`.
 
 ![VDUT, IMEAS and the modes from power-up into the first M3](doc/cycle_tt.png)
 
-The plot was written by `make sim CORNER=tt VDH=5.0 TEMP=27` from the schematic at commit 90d2b82. In
+The plot was written by `make sim CORNER=tt VDH=5.0 TEMP=27` from the schematic at commit 8c127be. In
 the start frame's M2 the OTA already drives the pass gate, so VDUT is near VTG when
 the first M3 begins. As the slew aid pulls the pass gate down early in that M2, VDUT
 overshoots VTG by about 0.2 V for a few microseconds, while valid is low.
@@ -139,9 +139,10 @@ C3 would keep. INN has its own VREF3 control (ref3), apart from SA's phi1. In re
 every switch is open, and through the hiccup the nodes stay on the references.
 
 IMEAS equals VTG/(32 R) only in M3, so you must sample it only while valid is high.
-valid rises 5 cycles (20 us) into M3, and 138 cycles (552 us) into the first M3 after
+valid rises 5 cycles (20 us) into M3, and 139 cycles (556 us) into the first M3 after
 a start frame, because that M3 starts from the M2 level on C3, and near dropout (VTG
-3.5 V on 80 Ohm at ss, -40 C) the drive needs 106 cycles to settle within 0.1 mV.
+3.5 V on 80 Ohm at ss, -40 C) the drive needs up to 106.5 cycles to settle within
+0.1 mV.
 The limit flag clears valid at once, without waiting for the clock: in the wire-fault
 runs valid fell 2.9 to 3.2 ns after the flag rose (`make wire-faults` at tt,
 schematic, commit 34c5dd1).
@@ -345,7 +346,7 @@ A step from L to H is the slower one. The largest VTG_H for which the drive is w
 | 128 Ohm | 3.0 V | 8.8 us (ss_cold) | 3.25 V takes 11.1 us at ss_cold, 3.5 V 40.3 us |
 | 160 Ohm | 3.25 V | 9.96 us (ss_cold) | 3.5 V takes 10.3 us at tt |
 
-`make bitstream` at tt (schematic with the extracted mirror, commit 48c6924) ran the
+`make bitstream` at tt (schematic with the extracted mirror, commit 8c127be) ran the
 bitstream bench, 21 bits of a fixed pseudo-random pattern at 10 kHz through the
 two-level start frame and a regular frame of each level, and then the same run with
 VDH stepping by 0.15 V at 1,329 us, inside the first regular frame's M1 while C3
@@ -466,8 +467,8 @@ kept range of 1.05 to 1.85 V, so the range stays as it is.
 
 The reads below come from `make tester-levels` on the schematic, VTG_H 3.5 V, VTG_L
 1.0 V and 128 Ohm, and every one of them lies in its window. Each node's own value is
-given next to its read. The tt column was run at commit 90d2b82, with valid's count
-after a start frame at 138 cycles, so the held M3 runs 448 us longer before its reads.
+given next to its read. The tt column was run at commit 8c127be, with valid's count
+after a start frame at 139 cycles, so the held M3 runs 452 us longer before its reads.
 The ss_cold column is from commit 1ba916d, with the count at 26, and was not run again.
 
 | Read | tt (5.0 V, 27 C) | ss_cold (4.75 V, -40 C) |
@@ -490,9 +491,9 @@ The ss_cold column is from commit 1ba916d, with the count at 26, and was not run
 | Gain trim at level L | 1.000265 | 1.000380 |
 | Free M3's start against the schedule | +0.0 us | +0.0 us |
 | Valid low at the change to level L | 14.0 cycles | 14.0 cycles |
-| ngspice time | 608 s | 432 s |
+| ngspice time | 838 s | 432 s |
 
-The tt run went beside three other ngspice runs and the ss_cold run beside one, one thread each. ff_hot has not been run in this mode.
+The tt run went beside about ten other ngspice runs and the ss_cold run beside one, one thread each. ff_hot has not been run in this mode.
 
 ## Layout of the project
 
