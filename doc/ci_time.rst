@@ -266,6 +266,6 @@ points, 69,859 iterations and 258 s, with |VDUT - VTG| at 0.5182 and 0.5187 mV. 
 other ngspice runs shared the machine, so the seconds are longer than in CI. The
 frame bench's length does not depend on the count. The new rows first_drive and
 first_valid_time run the frame bench at VTG 3.5 V on 80 Ohm at the three corners, a
-run of about 230 to 300 s each on the schematic here. In the CI run of 352d6ee the
-simulation summed 14,848 s against 8,852 s at 57a7d4a, with the cycle runs at 222 s
+run of about 230 to 300 s each on the schematic here. In the CI run of 16f504d the
+simulation summed 15,334 s against 8,852 s at 57a7d4a, with the cycle runs at 252 s
 each against 107 s (the README's per-bench table).

@@ -24,7 +24,7 @@ SystemVerilog sequencer repeats M1 and M2 every millisecond.
 
 Every figure below comes from one whole run of `signoff run signoff/pomir.toml` and
 `signoff run signoff/pomir_mirror.toml` in the CI run on a clean clone of commit
-352d6ee, as CI runs them. The sense
+16f504d, as CI runs them. The sense
 mirror is drawn, so every run simulates its extracted layout (capacitance only),
 while the other blocks are simulated from their schematics. A figure marked
 schematic and extracted mirror comes from such a run. The corners are those of
@@ -39,7 +39,7 @@ schematic and extracted mirror comes from such a run. The corners are those of
 | \|VDUT - VTG\| over 16 mismatch samples (accuracy_mismatch) | 3 mV | 0.51 to 0.52 | | | cycle | schematic, extracted mirror |
 | \|VDUT - VTG\| as valid rises (project row valid_settled) | 3 mV | 0.52 | 0.64 | 0.42 | cycle | schematic, extracted mirror |
 | Largest \|VDUT - VTG\| while valid is high in the first M3 after the start frame, VTG 3.5 V, 80 Ohm (project row first_drive) | 3 mV | 0.94 | 2.04 | 0.90 | frame | schematic, extracted mirror |
-| Time with valid high in that M3 (project row first_valid_time) | 20 us | 224 | 224 | 224 | frame | schematic, extracted mirror |
+| Time with valid high in that M3 (project row first_valid_time) | 20 us | 220 | 220 | 220 | frame | schematic, extracted mirror |
 | VDUT droop over a 1 ms hold at 105 C | 1 mV | 0.022 | 0.020 | 0.033 | droop | schematic, extracted mirror |
 | Measured-resistance noise, 1 Hz to 1 kHz, estimate from .noise | 4 mOhm | 1.91 | 2.13 | 1.75 | noise | schematic, extracted mirror |
 | Measured-resistance noise with the share that each calibration freezes (project row noise_total) | 4 mOhm | 2.98 | 3.03 | 3.00 | model | model, from the schematic's blocks |
@@ -63,8 +63,8 @@ schematic and extracted mirror comes from such a run. The corners are those of
 | Sequencer self-checking bench: failures (logic_bench) | 0 | 0 | | | sequencer | RTL |
 | Sequencer outputs unknown after reset (logic_reset) | 0 | 0 | | | sequencer | RTL |
 | Routing and DRC violations in the stock OpenROAD flow (flow_violations) | 0 | 0 | | | flow | sequencer's layout |
-| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | 0 ns | 17.98 (judged once) | | | flow | sequencer's layout |
-| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | 0 ns | 0.136 | | | flow | sequencer's layout |
+| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | 0 ns | 18.01 (judged once) | | | flow | sequencer's layout |
+| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | 0 ns | 0.141 | | | flow | sequencer's layout |
 | Two-level mode: \|VDUT - VTG_H\| with valid high after the start frame and a regular frame of level H, VTG_H 3.5 V, VTG_L 1.0 V, 128 Ohm (project row level_high) | 3 mV | 0.79 | 1.70 | 0.75 | bitstream | schematic, extracted mirror |
 | Two-level mode: \|VDUT - VTG_L\| with valid high after the start frame and a regular frame of level L (project row level_low) | 3 mV | 0.068 | 0.18 | 0.34 | bitstream | schematic, extracted mirror |
 | Two-level mode: \|VDUT - VTG_H\| 10 us after a level edge from L to H, 2.18 V on 80 Ohm (project row level_settle_rise_80) | 3 mV | 0.39 | 0.33 | 0.36 | level_step | schematic, extracted mirror |
@@ -254,23 +254,23 @@ and prints `signoff/pending`. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 `signoff/pending`.
 
-A whole CI run on a clean clone of commit 352d6ee with an empty HOME took 46 minutes
-on this machine's 8 cores (04:25 to 05:12 by the CI log), of which `signoff run
-signoff/pomir.toml` took 42 minutes and `signoff run signoff/pomir_mirror.toml` 3.
+A whole CI run on a clean clone of commit 16f504d with an empty HOME took 47 minutes
+on this machine's 8 cores (06:05 to 06:53 by the CI log), of which `signoff run
+signoff/pomir.toml` took 43 minutes and `signoff run signoff/pomir_mirror.toml` 3.
 Every row passed, including the new rows first_drive and first_valid_time. pomir ended
 SIGNOFF OPEN, since its only failure is the level-steering fault that stands in
 `signoff/pending`, pomir_mirror ended SIGNOFF PASS, and `.ci/run` exited 0.
 
-The simulation summed 14,848 s against 8,852 s at 57a7d4a. Valid now rises 138
+The simulation summed 15,334 s against 8,852 s at 57a7d4a. Valid now rises 139
 cycles into the first M3 after a start frame instead of 26, and the cycle, power and
-model decks read after it, so the cycle runs took 222 s each against 107 s (19,660
+model decks read after it, so the cycle runs took 252 s each against 107 s (19,751
 against 10,016 time points side by side at tt, `doc/ci_time.rst`), the power runs
-234 s against 135 s and the model runs 276 s against 173 s. The frame bench runs at
-three more points for first_drive (six runs of 411 s against three of 327 s).
-Benches whose runs kept their length ran slower too (bitstream 820 s against 653 s,
-droop 128 s against 95 s), which was not traced. The sum is 136 % of ba85e45's
+252 s against 135 s and the model runs 287 s against 173 s. The frame bench runs at
+three more points for first_drive (six runs of 380 s against three of 327 s).
+Benches whose runs kept their length ran slower too (bitstream 810 s against 653 s,
+droop 114 s against 95 s), which was not traced. The sum is 140 % of ba85e45's
 10,943 s, far from the aim of 30 %. A machine three times slower with 2 cores would
-need about 6.2 hours, beyond the 120 minutes that CI allows, and `signoff/pending`
+need about 6.4 hours, beyond the 120 minutes that CI allows, and `signoff/pending`
 records it.
 
 `make ci-times` reads every run's own time from the sign-off folders. From that CI
@@ -278,33 +278,33 @@ run:
 
 | Bench | Runs | Seconds a run | Seconds | Share |
 |---|---|---|---|---|
-| pomir: cycle | 25 | 222 | 5554 | 37.4 % |
-| pomir: frame | 6 | 411 | 2463 | 16.6 % |
-| pomir: bitstream | 3 | 820 | 2459 | 16.6 % |
-| pomir: power | 4 | 234 | 935 | 6.3 % |
-| pomir: model | 3 | 276 | 829 | 5.6 % |
-| pomir: level_step | 8 | 58 | 466 | 3.1 % |
-| pomir: droop | 3 | 128 | 384 | 2.6 % |
-| pomir: loop_drive | 15 | 25 | 370 | 2.5 % |
-| pomir: level_droop | 1 | 246 | 246 | 1.7 % |
-| pomir: faults/level_steering/level_step | 3 | 79 | 236 | 1.6 % |
-| pomir: faults/hold_cap_a/model_range | 3 | 59 | 178 | 1.2 % |
-| pomir: model_range | 3 | 58 | 175 | 1.2 % |
-| pomir: flow | 1 | 166 | 166 | 1.1 % |
-| pomir_mirror: mirror | 3 | 34 | 103 | 0.7 % |
-| pomir: mirror | 35 | 3 | 93 | 0.6 % |
-| pomir: loop_cal | 3 | 21 | 64 | 0.4 % |
-| pomir: noise | 3 | 20 | 59 | 0.4 % |
-| pomir: faults/sequencer_gap/sequencer | 1 | 18 | 18 | 0.1 % |
-| pomir: sequencer | 1 | 15 | 15 | 0.1 % |
-| pomir: limit_loop | 3 | 5 | 14 | 0.1 % |
+| pomir: cycle | 25 | 252 | 6310 | 41.1 % |
+| pomir: bitstream | 3 | 810 | 2431 | 15.9 % |
+| pomir: frame | 6 | 380 | 2283 | 14.9 % |
+| pomir: power | 4 | 252 | 1008 | 6.6 % |
+| pomir: model | 3 | 287 | 862 | 5.6 % |
+| pomir: level_step | 8 | 57 | 456 | 3.0 % |
+| pomir: loop_drive | 15 | 25 | 370 | 2.4 % |
+| pomir: droop | 3 | 114 | 342 | 2.2 % |
+| pomir: faults/level_steering/level_step | 3 | 73 | 219 | 1.4 % |
+| pomir: level_droop | 1 | 217 | 217 | 1.4 % |
+| pomir: faults/hold_cap_a/model_range | 3 | 56 | 169 | 1.1 % |
+| pomir: model_range | 3 | 50 | 151 | 1.0 % |
+| pomir: flow | 1 | 137 | 137 | 0.9 % |
+| pomir: mirror | 35 | 3 | 95 | 0.6 % |
+| pomir_mirror: mirror | 3 | 29 | 88 | 0.6 % |
+| pomir: loop_cal | 3 | 23 | 70 | 0.5 % |
+| pomir: noise | 3 | 18 | 53 | 0.3 % |
+| pomir: faults/sequencer_gap/sequencer | 1 | 20 | 20 | 0.1 % |
+| pomir: sequencer | 1 | 17 | 17 | 0.1 % |
+| pomir: limit_loop | 3 | 5 | 16 | 0.1 % |
 | pomir: faults/pass_replica_ratio/limit | 3 | 3 | 9 | 0.1 % |
-| pomir: limit | 3 | 3 | 8 | 0.1 % |
+| pomir: limit | 3 | 2 | 7 | 0.0 % |
 | pomir: offset | 16 | 0 | 5 | 0.0 % |
-| all | 149 | | 14848 | 100 % |
+| all | 149 | | 15334 | 100 % |
 
 The whole-circuit decks (cycle, bitstream, frame, power, droop, level_droop and the
-model's own cycle run) take 87 % of the simulation. `doc/ci_time.rst` gives where a
+model's own cycle run) take 88 % of the simulation. `doc/ci_time.rst` gives where a
 cycle run spends its time and what was tried.
 
 ## Two-level mode
