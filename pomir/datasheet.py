@@ -883,12 +883,11 @@ class Plots:
             raise DatasheetError(f"{SEQUENCER_VVP} is missing; run make rtl")
         folder = self.folder("frame")
         deck = self.deck("frame", folder, {"vtg": 2.5, "rtd": 128})
-        # Keep drive_error and the valid-gated vectors, since the bench's own measures read them.
-        saved = (".save v(rtd_hi) v(rtd_lo) v(imeas) v(vdh) v(phi1) v(phi2) v(phi3) v(valid) v(drive_error)"
-                 " v(valid_on) v(valid_error)")
-        deck, count = re.subn(r"(?m)^\.save .*$", saved, deck)
+        # Add the plot's vectors to the bench's own, which its measures read.
+        plotted = " v(rtd_hi) v(rtd_lo) v(imeas) v(vdh) v(phi1) v(phi2) v(phi3)"
+        deck, count = re.subn(r"(?m)^(\.save .*)$", lambda line: line[1] + plotted, deck)
         if count != 1:
-            raise DatasheetError("the frame bench no longer has one .save line to replace")
+            raise DatasheetError("the frame bench no longer has one .save line to add to")
         self.say(f"frame at {self.corner} in {folder} (about 15 minutes)")
         figures, seconds = ngspice.figures(deck, folder, "frame", raw=True)
         self.say(f"frame took {seconds:.0f} s, frame_hold_mv = {figures['frame_hold_mv']:.4g}, "
